@@ -1,0 +1,633 @@
+#!/usr/bin/env python3
+import cmath
+import glob
+import math
+import os
+import re
+import struct
+import sys
+
+LOW_FULL_SCALE_A = 4e-3
+HIGH_FULL_SCALE_A = 16e-3
+CODES = 63
+BAND_HZ = (1e6, 100e6)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLE FILES
+
+def read_rows(path, width):
+    """Rows of numbers, one record a line, exactly `width` fields each."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if any(math.isnan(value) or math.isinf(value) for value in rows[-1]):
+                raise MeasureError(f"{path}:{number}: not finite")
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    return rows
+
+
+def read_wrdata(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header, then columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    header, body = lines[0], lines[1:]
+    columns = [[] for _ in header]
+    for number, fields in enumerate(body, 2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            for column, field in zip(columns, fields):
+                column.append(float(field))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    return header, columns
+
+
+def complex_columns(header, columns):
+    """Pairs of equal names (real, imaginary) become one complex column."""
+    result = {}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            result[name] = [complex(re_, im_) for re_, im_ in zip(columns[index], columns[index + 1])]
+            index += 2
+        else:
+            result[name] = columns[index]
+            index += 1
+    return columns[0], result
+
+
+# STATIC TRANSFER
+
+def code_error_pct(rows):
+    """Worst error of the stack current at the tested codes, in % of each range's full scale."""
+    worst = None
+    for range_bit, code, current in rows:
+        full_scale = HIGH_FULL_SCALE_A if range_bit > 0.5 else LOW_FULL_SCALE_A
+        ideal = code / CODES * full_scale
+        error = abs(current - ideal) / full_scale * 100
+        worst = error if worst is None else max(worst, error)
+    return worst
+
+
+def linearity(currents):
+    """DNL and INL in LSB against the end-point line of codes 0 to 63."""
+    if len(currents) != CODES + 1:
+        raise MeasureError(f"{len(currents)} codes, expected {CODES + 1}")
+    lsb = (currents[-1] - currents[0]) / CODES
+    if lsb <= 0:
+        raise MeasureError("full scale is not above code 0")
+    dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, CODES + 1)]
+    inl = [(currents[code] - currents[0]) / lsb - code for code in range(CODES + 1)]
+    return max(abs(value) for value in dnl), max(abs(value) for value in inl)
+
+
+# RIPPLE
+
+def rejection_db(frequency, ratio, band=BAND_HZ):
+    """Least rejection (dB below the ripple) inside the band."""
+    inside = [abs(value) for hz, value in zip(frequency, ratio) if band[0] * 0.999 <= hz <= band[1] * 1.001]
+    if not inside:
+        raise MeasureError("no point inside the band")
+    worst = max(inside)
+    if worst <= 0:
+        raise MeasureError("zero response")
+    return -20 * math.log10(worst)
+
+
+# STACK
+
+def vds_error_pct(rows):
+    """Worst |VDS - VPA/3| over the three FETs and every current, in % of VPA/3."""
+    worst = None
+    for _current, vds1, vds2, vds3, vpa in rows:
+        share = vpa / 3
+        for vds in (vds1, vds2, vds3):
+            error = abs(vds - share) / share * 100
+            worst = error if worst is None else max(worst, error)
+    return worst
+
+
+# LOOP GAIN
+
+def tian_loop_gain(vx_voltage, i_voltage, vx_current, i_current):
+    """Loop gain T from the two injections (closed loop 1/(1+T)).
+
+    A probe source sits between the driving node x and the loop input y, with V(y) - V(x)
+    equal to its value, and a current source injects into x. The first run drives the
+    probe source with 1 V, the second the current source with 1 A. vx is V(x), i the
+    current through the probe from x to y.
+    """
+    gain = []
+    for a, b, c, d in zip(vx_voltage, i_voltage, vx_current, i_current):
+        m = 2 * (b * c - d * a) + a - d
+        if m == -1:
+            raise MeasureError("singular loop data")
+        gain.append(-m / (1 + m))
+    return gain
+
+
+def phase_margin(frequency, gain):
+    """(closes, margin in degrees, crossover in Hz, peak gain in dB)."""
+    if len(frequency) != len(gain) or len(gain) < 2:
+        raise MeasureError("loop gain data too short")
+    magnitude = [abs(value) for value in gain]
+    peak_db = 20 * math.log10(max(magnitude)) if max(magnitude) > 0 else -math.inf
+    phase = unwrap([math.degrees(cmath.phase(value)) for value in gain])
+    crossings = []
+    for index in range(1, len(gain)):
+        if magnitude[index - 1] >= 1 > magnitude[index]:
+            low, high = math.log(magnitude[index - 1]), math.log(magnitude[index])
+            share = low / (low - high) if low != high else 0
+            hz = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+            degrees = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            # Wrap into (-180, 180]: positive feedback at the crossover reads as a negative margin.
+            margin = (180 + degrees + 180) % 360 - 180
+            crossings.append((margin, hz))
+    if not crossings:
+        if magnitude[0] >= 1:
+            raise MeasureError("loop gain stays above 1 over the whole sweep")
+        return False, None, None, peak_db
+    margin, hz = min(crossings)
+    return True, margin, hz, peak_db
+
+
+def unwrap(degrees):
+    result = [degrees[0]]
+    for value in degrees[1:]:
+        step = value - result[-1]
+        step -= 360 * round(step / 360)
+        result.append(result[-1] + step)
+    return result
+
+
+# SETTLING
+
+def settle_time(time, signal, start, band, final=None, tail=1e-6):
+    """Time from `start` until `signal` stays within `band` of its final value."""
+    if len(time) != len(signal) or len(time) < 2:
+        raise MeasureError("waveform too short")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start outside the waveform")
+    if final is None:
+        window = [value for t, value in zip(time, signal) if t >= time[-1] - tail]
+        final = sum(window) / len(window)
+    last_outside = None
+    for index in range(len(time)):
+        if time[index] >= start and abs(signal[index] - final) > band:
+            last_outside = index
+    if last_outside is None:
+        return 0.0
+    if last_outside == len(time) - 1:
+        raise MeasureError("never settles inside the waveform")
+    # Interpolate the exit from the band between the last sample outside and the next one.
+    t0, t1 = time[last_outside], time[last_outside + 1]
+    e0, e1 = abs(signal[last_outside] - final), abs(signal[last_outside + 1] - final)
+    share = (e0 - band) / (e0 - e1) if e0 != e1 else 0
+    return t0 + share * (t1 - t0) - start
+
+
+def window(time, signal, start, stop):
+    pairs = [(t, value) for t, value in zip(time, signal) if start <= t <= stop]
+    if not pairs:
+        raise MeasureError("empty window")
+    return [t for t, _ in pairs], [value for _, value in pairs]
+
+
+# RAW FILES
+
+def read_raw(path):
+    """ngspice binary raw file of a real analysis: {name: [values]} over every plot."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    plots = []
+    position = 0
+    while position < len(data):
+        header_end = data.find(b"Binary:\n", position)
+        if header_end < 0:
+            raise MeasureError(f"{path}: no binary section")
+        header = data[position:header_end].decode("latin-1").splitlines()
+        count = points = None
+        names = []
+        flags = ""
+        reading = False
+        for line in header:
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Flags:"):
+                flags = line.split(":")[1].strip()
+            elif line.startswith("Variables:"):
+                reading = True
+            elif reading and line.startswith("\t"):
+                names.append(line.split()[1].lower())
+        if count is None or points is None or len(names) != count:
+            raise MeasureError(f"{path}: garbled header")
+        if "complex" in flags:
+            raise MeasureError(f"{path}: complex data is not read here")
+        start = header_end + len(b"Binary:\n")
+        size = 8 * count * points
+        if start + size > len(data):
+            raise MeasureError(f"{path}: data cut short")
+        values = struct.unpack(f"<{count * points}d", data[start:start + size])
+        plots.append({name: list(values[index::count]) for index, name in enumerate(names)})
+        position = start + size
+    return plots
+
+
+# NETLIST
+
+THIN_DEVICE = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$")
+
+
+def spice_lines(path, root, seen=None):
+    """Logical lines of a deck and its includes, continuation lines joined."""
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    joined = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.rstrip("\n")
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+    result = []
+    for line in joined:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = words[1].strip("'\"")
+            target = os.path.expandvars(target)
+            if not os.path.isabs(target):
+                local = os.path.join(os.path.dirname(path), target)
+                target = local if os.path.isfile(local) else os.path.join(root, target)
+            result.extend(spice_lines(target, root, seen))
+        else:
+            result.append(line)
+    return result
+
+
+def strip_comment(line):
+    for marker in (" $ ", " ; ", "\t$ "):
+        if marker in line:
+            line = line.split(marker)[0]
+    return line.strip()
+
+
+def parse_netlist(lines):
+    """(subcircuits {name: (ports, instances)}, top instances) with instances as (name, nodes, cell)."""
+    subcircuits = {}
+    top = []
+    current = None
+    control = False
+    for raw in lines:
+        line = strip_comment(raw)
+        if not line or line.startswith("*"):
+            continue
+        lower = line.lower()
+        if lower.startswith(".control"):
+            control = True
+            continue
+        if lower.startswith(".endc"):
+            control = False
+            continue
+        if control:
+            continue
+        words = lower.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+            continue
+        if words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+            continue
+        if words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise MeasureError(f"bad instance: {line}")
+            instance = (words[0], positional[:-1], positional[-1])
+            (current[2] if current else top).append(instance)
+    if current is not None:
+        raise MeasureError(f"subcircuit {current[0]} is not closed")
+    return subcircuits, top
+
+
+def thin_devices(subcircuits, top):
+    """Every 1.8 V kit device as (path, [flattened node names])."""
+    found = []
+
+    def walk(instances, mapping, prefix, depth):
+        if depth > 20:
+            raise MeasureError("hierarchy too deep")
+        for name, nodes, cell in instances:
+            flat = [node if node in ("0", "gnd") else mapping.get(node, prefix + node) for node in nodes]
+            if THIN_DEVICE.match(cell):
+                found.append((prefix + name, flat))
+            elif cell.startswith("sky130_fd_pr__"):
+                continue
+            elif cell in subcircuits:
+                ports, children = subcircuits[cell]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{prefix + name}: {len(nodes)} nodes for {len(ports)} ports of {cell}")
+                walk(children, dict(zip(ports, flat)), prefix + name + ".", depth + 1)
+            else:
+                raise MeasureError(f"{prefix + name}: unknown cell {cell}")
+
+    walk(top, {}, "", 0)
+    return found
+
+
+def device_max_voltage(devices, plot):
+    """Highest voltage between any two terminals of any listed device: (volts, device, time)."""
+    time = plot.get("time")
+    if time is None:
+        raise MeasureError("no time vector")
+    zero = [0.0] * len(time)
+    worst = (-1.0, None, None)
+    for name, nodes in devices:
+        waves = []
+        for node in nodes:
+            if node == "0" or node == "gnd":
+                waves.append(zero)
+            elif f"v({node})" in plot:
+                waves.append(plot[f"v({node})"])
+            elif node in plot:
+                waves.append(plot[node])
+            else:
+                raise MeasureError(f"{name}: node {node} not saved")
+        for first in range(len(waves)):
+            for second in range(first + 1, len(waves)):
+                differences = [abs(a - b) for a, b in zip(waves[first], waves[second])]
+                index = max(range(len(differences)), key=differences.__getitem__)
+                if differences[index] > worst[0]:
+                    worst = (differences[index], name, time[index])
+    if worst[1] is None:
+        raise MeasureError("no 1.8 V device found")
+    return worst
+
+
+# BENCHES
+
+def figure(name, value):
+    if value is None or math.isnan(value):
+        raise MeasureError(f"{name}: no value")
+    print(f"{name} = {value:.6g}")
+
+
+def bench_function(folder):
+    rows = read_rows(os.path.join(folder, "function.txt"), 3)
+    for range_bit, code, current in rows:
+        print(f"range {int(range_bit)} code {int(code):2d}: {current * 1e3:.4f} mA")
+    figure("code_error_pct", code_error_pct(rows))
+
+
+def staircase(time, code, signal, span=0.2e-6):
+    """Mean of `signal` over the last `span` seconds that each code in the `code` wave is held."""
+    if not len(time) == len(code) == len(signal):
+        raise MeasureError("waveforms differ in length")
+    levels = [int(round(value)) for value in code]
+    ends = {}
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            ends[levels[index - 1]] = time[index - 1]
+    ends[levels[-1]] = time[-1]
+    means = {}
+    for level, stop in ends.items():
+        t, values = window(time, signal, stop - span, stop)
+        if len(values) < 2:
+            raise MeasureError(f"code {level}: too few samples in its window")
+        area = sum((t[i + 1] - t[i]) * (values[i + 1] + values[i]) / 2 for i in range(len(t) - 1))
+        means[level] = area / (t[-1] - t[0])
+    return means
+
+
+def by_code(means, count):
+    if sorted(means) != list(range(count)):
+        raise MeasureError(f"codes held: {sorted(means)}, expected 0 to {count - 1}")
+    return [means[code] for code in range(count)]
+
+
+def bench_linearity(folder):
+    currents, worst = [], {}
+    for range_bit in (0, 1):
+        header, columns = read_wrdata(os.path.join(folder, f"linearity_{range_bit}.txt"))
+        time, vectors = complex_columns(header, columns)
+        for name in ("code", "istack", "mc", "pcas", "unit", "cascode"):
+            if name not in vectors:
+                raise MeasureError(f"linearity_{range_bit}.txt: {name} missing")
+        means = {name: by_code(staircase(time, vectors["code"], vectors[name]), CODES + 1)
+                 for name in ("istack", "mc", "pcas", "unit", "cascode")}
+        currents.append(means["istack"])
+        for name in ("mc", "pcas"):
+            worst[name] = min([worst.get(name, math.inf)] + means[name])
+        # The array's headroom is least at full scale, where OUT sits highest.
+        for name in ("unit", "cascode"):
+            worst[name] = min(worst.get(name, math.inf), means[name][-1])
+    low, high = currents
+    dnl_low, inl_low = linearity(low)
+    dnl_high, inl_high = linearity(high)
+    figure("dnl_low_lsb", dnl_low)
+    figure("inl_low_lsb", inl_low)
+    figure("dnl_high_lsb", dnl_high)
+    figure("inl_high_lsb", inl_high)
+    figure("fs_low_ma", low[-1] * 1e3)
+    figure("fs_high_ma", high[-1] * 1e3)
+    figure("zero_low_ua", low[0] * 1e6)
+    figure("zero_high_ua", high[0] * 1e6)
+    figure("mc_margin_mv", worst["mc"] * 1e3)
+    figure("pcas_margin_mv", worst["pcas"] * 1e3)
+    figure("array_margin_mv", min(worst["unit"], worst["cascode"]) * 1e3)
+
+
+def read_named(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    result = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected a name and a number")
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if math.isnan(value):
+                raise MeasureError(f"{path}:{number}: not a number")
+            result.append((fields[0], value))
+    if not result:
+        raise MeasureError(f"{path}: empty")
+    return result
+
+
+def bench_ripple(folder):
+    for range_bit, label in ((0, "low"), (1, "high")):
+        header, columns = read_wrdata(os.path.join(folder, f"ripple_{range_bit}.txt"))
+        frequency, vectors = complex_columns(header, columns)
+        gate, supply = vectors.get("v(vg1)"), vectors.get("v(vdda)")
+        if gate is None or supply is None:
+            raise MeasureError(f"ripple_{range_bit}.txt: v(vg1) or v(vdda) missing")
+        ratio = [abs(g) / abs(s) for g, s in zip(gate, supply)]
+        figure(f"rejection_{label}_db", rejection_db(frequency, ratio))
+
+
+def bench_stack(folder):
+    rows = read_rows(os.path.join(folder, "stack.txt"), 5)
+    for current, vds1, vds2, vds3, vpa in rows:
+        print(f"{current * 1e3:6.2f} mA: VDS {vds1:.3f} {vds2:.3f} {vds3:.3f} V of {vpa:.2f} V")
+    figure("vds_error_pct", vds_error_pct(rows))
+
+
+def bench_stability(folder):
+    for loop in ("buffer", "replica"):
+        margins = []
+        runs = sorted(glob.glob(os.path.join(folder, f"{loop}_*_v.txt")))
+        if not runs:
+            raise MeasureError(f"no {loop} loop runs")
+        for voltage_run in runs:
+            tag = os.path.basename(voltage_run)[len(loop) + 1:-6]
+            frequency, voltage = complex_columns(*read_wrdata(voltage_run))
+            frequency_i, current = complex_columns(*read_wrdata(voltage_run[:-6] + "_i.txt"))
+            if frequency != frequency_i:
+                raise MeasureError(f"{loop} {tag}: sweeps differ")
+            if not {"vx", "ix"} <= set(voltage) or not {"vx", "ix"} <= set(current):
+                raise MeasureError(f"{loop} {tag}: vx or ix missing")
+            gain = tian_loop_gain(voltage["vx"], voltage["ix"], current["vx"], current["ix"])
+            closes, margin, crossover, peak = phase_margin(frequency, gain)
+            if closes:
+                margins.append((margin, tag, crossover))
+                if tag.endswith("_c0"):
+                    print(f"{loop} loop at {tag}: closes, margin {margin:.1f} deg at {crossover / 1e3:.3g} kHz")
+            else:
+                print(f"{loop} loop at {tag}: open, peak loop gain {peak:.1f} dB")
+        if not margins:
+            raise MeasureError(f"the {loop} loop never closes")
+        margin, tag, crossover = min(margins)
+        print(f"{loop} loop: least margin at {tag}, crossover {crossover / 1e6:.3g} MHz; {len(margins)} of {len(runs)} codes close")
+        figure(f"{loop}_pm_deg", margin)
+        figure(f"{loop}_open_codes", len(runs) - len(margins))
+
+
+def bench_settling(folder):
+    header, columns = read_wrdata(os.path.join(folder, "settling.txt"))
+    time, vectors = complex_columns(header, columns)
+    current = vectors.get("istack")
+    if current is None:
+        raise MeasureError("settling.txt: istack missing")
+    edges = read_rows(os.path.join(folder, "edges.txt"), 3)
+    band = HIGH_FULL_SCALE_A / CODES
+    worst = None
+    for start, stop, label in edges:
+        t, i = window(time, current, start, stop)
+        settle = settle_time(t, i, start, band)
+        print(f"edge at {start * 1e6:.1f} us ({'up' if label > 0 else 'down'}): {settle * 1e6:.3f} us")
+        worst = settle if worst is None else max(worst, settle)
+    figure("settle_us", worst * 1e6)
+
+
+def bench_startup(folder):
+    cases = read_rows(os.path.join(folder, "cases.txt"), 4)
+    worst = None
+    for number, up_time, stop, range_bit in cases:
+        header, columns = read_wrdata(os.path.join(folder, f"startup_{int(number)}.txt"))
+        time, vectors = complex_columns(header, columns)
+        current = vectors.get("istack")
+        if current is None:
+            raise MeasureError(f"startup_{int(number)}.txt: istack missing")
+        band = (HIGH_FULL_SCALE_A if range_bit > 0.5 else LOW_FULL_SCALE_A) / CODES
+        t, i = window(time, current, up_time, stop)
+        settle = settle_time(t, i, up_time, band)
+        print(f"case {int(number)}: {settle * 1e6:.3f} us after the later supply is up, final {i[-1] * 1e3:.3f} mA")
+        worst = settle if worst is None else max(worst, settle)
+    figure("settle_us", worst * 1e6)
+
+
+def bench_powerup(folder, root):
+    lines = spice_lines(os.path.join(folder, "run.sp"), root)
+    subcircuits, top = parse_netlist(lines)
+    # The IP and the stack it drives; the testbench's own code drivers are left out.
+    devices = [device for device in thin_devices(subcircuits, top) if device[0].startswith(("xdut.", "xpa."))]
+    cases = read_named(os.path.join(folder, "cases.txt"))
+    worst_voltage = worst_current = None
+    for name, _ in cases:
+        plots = read_raw(os.path.join(folder, f"{name}.raw"))
+        plot = plots[-1]
+        volts, device, at = device_max_voltage(devices, plot)
+        current = plot.get("i(vstack)") or plot.get("vstack#branch")
+        if current is None:
+            raise MeasureError(f"{name}: stack current not saved")
+        peak = max(abs(value) for value in current)
+        print(f"{name}: {volts:.3f} V across {device} at {at * 1e6:.1f} us; stack peak {peak * 1e3:.3f} mA; {len(devices)} devices")
+        worst_voltage = volts if worst_voltage is None else max(worst_voltage, volts)
+        worst_current = peak if worst_current is None else max(worst_current, peak)
+    # Millivolts: with reltol at 1e-3 a node is only known to a few mV, and the 1.98 V analog
+    # supply itself sits at the limit at ff_hot, where the feed rings by some microvolts.
+    figure("device_max_v", round(worst_voltage, 3))
+    figure("stack_peak_ma", worst_current * 1e3)
+
+
+BENCHES = {
+    "function": bench_function,
+    "linearity": bench_linearity,
+    "ripple": bench_ripple,
+    "stack": bench_stack,
+    "stability": bench_stability,
+    "settling": bench_settling,
+    "startup": bench_startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in list(BENCHES) + ["powerup"]:
+        print(f"usage: measure.py {{{'|'.join(list(BENCHES) + ['powerup'])}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        if argv[1] == "powerup":
+            bench_powerup(folder, os.environ.get("ROOT", os.getcwd()))
+        else:
+            BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

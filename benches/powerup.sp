@@ -1,0 +1,43 @@
+* Power-up stress: VPA first with 1 ms ramps, VDDA absent, IREF open
+.include design/stack_bias.spice
+.include benches/pa_stack.spice
+.include benches/rig.spice
+
+.param tdd = 1.2m tpa = 0.1m ramp = 1m ddon = 1 ref = 10u
+VDDA_SRC vdda_s 0 PWL(0 0 {tdd} 0 {tdd+ramp} {ddon*vdd})
+VPA_SRC vpa_s 0 PWL(0 0 {tpa} 0 {tpa+ramp} {vpa})
+IREF_SRC iref 0 PWL(0 0 {tdd} 0 {tdd+ramp} {ref})
+XDUT vdda vpa 0 iref code0 code1 code2 code3 code4 code5 range vg1 vg2 vg3 stack_bias
+VCODE vcode 0 DC 63
+VRANGE vrange 0 DC 1
+
+.control
+echo "" > cases.txt
+
+* VPA FIRST, 1 MS RAMPS
+tran 1u 2.4m
+write vpa_first.raw
+echo "vpa_first 1" >> cases.txt
+destroy all
+
+* VDDA ABSENT
+alterparam ddon = 0
+alterparam tpa = 1u
+alterparam ramp = 2u
+reset
+tran 10n 30u
+write vdda_absent.raw
+echo "vdda_absent 1" >> cases.txt
+destroy all
+
+* IREF OPEN, VDDA FIRST
+alterparam ddon = 1
+alterparam ref = 0
+alterparam tdd = 1u
+alterparam tpa = 6u
+reset
+tran 10n 30u
+write iref_open.raw
+echo "iref_open 1" >> cases.txt
+.endc
+.end

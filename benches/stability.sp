@@ -1,0 +1,69 @@
+* Loop gain of the buffer and of the replica loop at every code of both ranges
+.include design/stack_bias.spice
+.include benches/pa_stack.spice
+.include benches/rig.spice
+
+VDDA_SRC vdda_s 0 {vdd}
+VPA_SRC vpa_s 0 {vpa}
+IREF_SRC iref 0 10u
+XDUT vdda vpa 0 iref code0 code1 code2 code3 code4 code5 range vg1 vg2 vg3 vb vbfb x xfb stack_bias_core
+VCODE vcode 0 DC 0
+VRANGE vrange 0 DC 0
+
+* LOOP PROBES
+* A 0 V source opens each loop between its driving node and the input it feeds, and a current
+* source injects into the driving node: the two runs of Tian's method.
+VPB vbfb vb DC 0 AC 0
+IPB 0 vb DC 0 AC 0
+VPR xfb x DC 0 AC 0
+IPR 0 x DC 0 AC 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option klu
+let code = 0
+let rangebit = 0
+
+while const.rangebit < 2
+  alter vrange dc = $&const.rangebit
+  let const.code = 0
+  while const.code < 64
+    alter vcode dc = $&const.code
+    op
+    set tag = r{$&const.rangebit}_c{$&const.code}
+
+    * BUFFER
+    alter vpb acmag = 1
+    ac dec 6 1k 300meg
+    let vx = v(vb)
+    let ix = -i(vpb)
+    wrdata buffer_{$tag}_v.txt vx ix
+    alter vpb acmag = 0
+    alter ipb acmag = 1
+    ac dec 6 1k 300meg
+    let vx = v(vb)
+    let ix = -i(vpb)
+    wrdata buffer_{$tag}_i.txt vx ix
+    alter ipb acmag = 0
+
+    * REPLICA
+    alter vpr acmag = 1
+    ac dec 6 1k 300meg
+    let vx = v(x)
+    let ix = -i(vpr)
+    wrdata replica_{$tag}_v.txt vx ix
+    alter vpr acmag = 0
+    alter ipr acmag = 1
+    ac dec 6 1k 300meg
+    let vx = v(x)
+    let ix = -i(vpr)
+    wrdata replica_{$tag}_i.txt vx ix
+    alter ipr acmag = 0
+
+    let const.code = const.code + 1
+  end
+  let const.rangebit = const.rangebit + 1
+end
+.endc
+.end

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading the specification and the plan and by
+hand calculation from the kit's model files. A second reading of the plan added case 9. Each case
+below names the failing case, its severity, the fix in the design and the test or run that covers
+it. Rows and figures are those of ``signoff/stack_bias.toml`` and its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A filter capacitor on VG1 is 6.6 Ohm at 2.4 GHz and shorts the PA's RF drive
+       (-3.5 dB to -20 dB of gate drive per volt of source EMF).
+     - blocker
+     - CF sits on the inner node VF; Riso (20 kOhm) feeds VG1.
+     - ``rf_isolation`` bench, project row ``rf_isolation`` (at most 0.5 dB lost at 2.4 GHz).
+   * - 2
+     - With VPA first, VDDA absent or IREF open, the ladder lifts every stack gate toward VPA
+       (3.2 V on VG1 in a 2 us ramp, about 0.3 A in the stack).
+     - blocker
+     - ``gate_guard`` holds VB and VF at VSS from VPA until a current mirrored from IREF
+       releases it. It also holds the replica gate G, which otherwise floats up with VPA.
+     - ``powerup`` bench: VPA first with 1 ms ramps, VDDA absent, IREF open. Project rows
+       ``powerup_device_voltage`` (at most 1.98 V across any two terminals of any 1.8 V
+       device) and ``powerup_stack_current`` (at most 20 mA).
+   * - 3
+     - Settling at ss_cold misses 5 us when tau counts CF alone (0.77 us with FET1's gate, the
+       RF coupling and res and cap high).
+     - major
+     - RF and CF sized on every capacitor of VF at res and cap high; the RF coupling sits
+       behind Riso.
+     - ``settling`` row at every corner.
+   * - 4
+     - A 2-finger replica and a 128-finger FET1 take different width-dependent threshold
+       shifts (+3.2% full scale at ss_cold, low range).
+     - major
+     - FET1, FET2 and FET3 are each 64 separate instances of the replica's unit.
+     - ``fs_low`` and ``fs_high`` rows at every corner.
+   * - 5
+     - The level shift has no window: MC is short of saturation at ff_hot code 1 and X reaches
+       the PMOS cascode's dropout at ss_cold code 63.
+     - major
+     - Follower in its own p-well with its body on its source; wide-swing PMOS output cascode.
+     - ``linearity`` bench prints the least VDS - VDSAT of MC and of the PMOS output cascode
+       over every code; project rows ``cascode_margin`` and ``output_cascode_margin``
+       (at least 50 mV).
+   * - 6
+     - At code 0 no current enters X, both loops open and X falls to VSS; a low-code start-up
+       then waits for 2 uA to charge X (13 us at ss_cold, low range code 2).
+     - major
+     - One-way floor on X in ``replica``, off at code 1 and above; buffer linear down to
+       0.1 V. A keep-alive of about 35 nA into the range mirror input keeps its diodes near
+       conduction at code 0.
+     - ``startup`` row (low range code 2 and high range code 63, both supply orders);
+       ``stability`` prints the code-0 state of each loop.
+   * - 7
+     - With r2 = 0.39 the top FET takes r3 of the VGS spread (+19.5% to +22% at ss_cold).
+     - major
+     - r2 = 0.40 and r3 = 0.80 (five equal ladder units).
+     - ``stack_vds`` row at every corner.
+   * - 8
+     - The 1 pF of the testbench's IREF node lets VDDA ripple modulate the reference
+       (25 dB rejection on the DAC path alone).
+     - minor
+     - 12.4 pF of MIM from the unit gates and from the cascode gates to VDDA, behind
+       gate filter resistors.
+     - ``ripple_low`` and ``ripple_high`` rows, worst at ff_hot.
+   * - 9
+     - A pfet_01v8 steering switch cannot drop only 0.05 V: with OUT at 0.8 V its source must
+       rise to 1.08 V at ss_cold (1.01 V at ten times the width), which leaves too little of
+       1.62 V for the unit and its cascode.
+     - major
+     - Steering switches are pfet_01v8_lvt (source at 0.88 V in the same case); the units and
+       cascodes are lvt as well.
+     - ``linearity`` prints the least VDS - VDSAT of the MSB unit and its cascode at full
+       scale; project row ``array_margin`` (at least 50 mV) at every corner.
+
+Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
+offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which
+rests on the follower pole.

@@ -1,0 +1,14 @@
+# Operating points in the whole circuit
+
+Every operating point of the whole circuit needs dynamic gmin stepping, about 1,000 to 2,000
+Newton iterations and 6 s, and so does every point of a DC sweep, even one that changes nothing.
+The smallest case that shows it is one nfet_01v8 with a cascode above it and 2 MOhm to VPA; it
+fails direct Newton for any tolerance or iteration limit tried, with either solver, with the
+project's models or the kit's own library file, while a transient through the same circuit
+converges in a few iterations a step.
+
+A linearity testbench of 128 operating points was therefore too slow for CI. It is a code
+staircase in transient instead: 8 us for codes 0 to 3, 3 us to code 7 and 1.5 us a code after
+that, with the stack current averaged over the last 0.2 us of each code. Each code's window is
+found from the code waveform itself. The stability testbench keeps one operating point a code and
+uses the KLU solver, which roughly halves its run time.
