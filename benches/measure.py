@@ -19,11 +19,11 @@ class MeasureError(Exception):
 
 # TABLE FILES
 
-def read_rows(path, width):
-    """Rows of numbers, one record a line, exactly `width` fields each."""
+def records(path, width):
+    """(line number, fields) of each non-empty line, exactly `width` fields each."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
-    rows = []
+    result = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
@@ -31,15 +31,30 @@ def read_rows(path, width):
                 continue
             if len(fields) != width:
                 raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
-            if any(math.isnan(value) or math.isinf(value) for value in rows[-1]):
-                raise MeasureError(f"{path}:{number}: not finite")
-    if not rows:
+            result.append((number, fields))
+    if not result:
         raise MeasureError(f"{path}: empty")
-    return rows
+    return result
+
+
+def parse_number(path, line, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{line}: not a number: {text}")
+    if math.isnan(value) or math.isinf(value):
+        raise MeasureError(f"{path}:{line}: not finite")
+    return value
+
+
+def read_rows(path, width):
+    """Rows of numbers, one record a line."""
+    return [[parse_number(path, line, field) for field in fields] for line, fields in records(path, width)]
+
+
+def read_named(path):
+    """(name, number) records, one a line."""
+    return [(fields[0], parse_number(path, line, fields[1])) for line, fields in records(path, 2)]
 
 
 def read_wrdata(path):
@@ -468,29 +483,6 @@ def bench_linearity(folder):
     figure("mc_margin_mv", worst["mc"] * 1e3)
     figure("pcas_margin_mv", worst["pcas"] * 1e3)
     figure("array_margin_mv", min(worst["unit"], worst["cascode"]) * 1e3)
-
-
-def read_named(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    result = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise MeasureError(f"{path}:{number}: expected a name and a number")
-            try:
-                value = float(fields[1])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number")
-            if math.isnan(value):
-                raise MeasureError(f"{path}:{number}: not a number")
-            result.append((fields[0], value))
-    if not result:
-        raise MeasureError(f"{path}: empty")
-    return result
 
 
 def bench_ripple(folder):

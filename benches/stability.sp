@@ -30,8 +30,9 @@ while const.rangebit < 2
   let const.code = 0
   while const.code < 64
     alter vcode dc = $&const.code
-    op
     set tag = r{$&const.rangebit}_c{$&const.code}
+    echo "operating point at $tag"
+    op
 
     * BUFFER
     alter vpb acmag = 1
@@ -61,6 +62,8 @@ while const.rangebit < 2
     wrdata replica_{$tag}_i.txt vx ix
     alter ipr acmag = 0
 
+    * Each code's plots are dropped, or an ngspice run of 128 codes grows past 8 GB.
+    destroy all
     let const.code = const.code + 1
   end
   let const.rangebit = const.rangebit + 1

@@ -324,3 +324,67 @@ class Netlists(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BenchFolders(unittest.TestCase):
+    """Whole post-processing steps on folders written here, as the testbenches would."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, name, text):
+        with open(os.path.join(self.folder, name), "w") as handle:
+            handle.write(text)
+
+    def run_bench(self, bench):
+        environment = dict(os.environ, SIGNOFF_DIR=self.folder)
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench],
+                              capture_output=True, text=True, env=environment)
+
+    def figures(self, output):
+        result = {}
+        for line in output.splitlines():
+            if " = " in line:
+                name, value = line.split(" = ")
+                result[name] = float(value)
+        return result
+
+    def test_settling_takes_the_slower_edge(self):
+        lines = [" time istack"]
+        tau_up, tau_down = 0.4e-6, 0.6e-6
+        for index in range(3501):
+            t = index * 0.01e-6
+            if t < 5e-6:
+                value = 0.0
+            elif t < 20e-6:
+                value = 16e-3 * (1 - math.exp(-(t - 5e-6) / tau_up))
+            else:
+                value = 16e-3 * math.exp(-(t - 20e-6) / tau_down)
+            lines.append(f" {t:.9e} {value:.9e}")
+        self.write("settling.txt", "\n".join(lines) + "\n")
+        self.write("edges.txt", "5e-6 2e-5 1\n2e-5 3.5e-5 0\n")
+        result = self.run_bench("settling")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        expected = tau_down * math.log(16e-3 / (16e-3 / 63)) * 1e6
+        self.assertAlmostEqual(self.figures(result.stdout)["settle_us"], expected, delta=0.02)
+
+    def test_function_error_from_its_table(self):
+        self.write("function.txt", "0 0 0\n0 63 0.00412\n1 63 0.016\n1 32 0.00810\n")
+        result = self.run_bench("function")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(self.figures(result.stdout)["code_error_pct"], 3.0, places=6)
+
+    def test_garbled_table_fails(self):
+        self.write("function.txt", "0 0 0\n0 63\n")
+        result = self.run_bench("function")
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("code_error_pct", result.stdout)
+
+    def test_missing_folder_setting_fails(self):
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "function"],
+                                capture_output=True, text=True, env=environment)
+        self.assertEqual(result.returncode, 2)
