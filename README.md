@@ -19,7 +19,46 @@ low until the reference current is alive.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no
+layout extracted yet), made by `signoff run signoff/stack_bias.toml` in the CI run of commit
+de4f6a8 on a clean clone. Mismatch rows give the worst of 30 fixed-seed samples at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Stack current error at the tested codes (% of FS) | at most 8 | 2.54 | 0.61 | 5.50 | met |
+| \|DNL\| low range, 30 samples (LSB) | at most 0.5 | 0.150 | 0.212 | 0.128 | met |
+| \|DNL\| high range, 30 samples (LSB) | at most 0.5 | 0.154 | 0.205 | 0.135 | met |
+| \|INL\| low range, 30 samples (LSB) | at most 0.5, stretch | 0.86 | 1.23 | 0.69 | missed, stretch |
+| \|INL\| high range, 30 samples (LSB) | at most 0.5, stretch | 1.25 | 1.62 | 1.08 | missed, stretch |
+| Full scale, low range (mA) | 3.68 to 4.32 | 4.098 | 4.019 | 4.219 | met |
+| Full scale, high range (mA) | 14.72 to 17.28 | 16.32 | 16.05 | 16.73 | met |
+| Full-scale sigma over mean, low range | at most 0.15 | 0.085 | 0.097 | 0.076 | met |
+| Full-scale sigma over mean, high range | at most 0.10 | 0.055 | 0.060 | 0.051 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, low range (dB) | at least 30 | 56.6 | 55.2 | 54.6 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, high range (dB) | at least 30 | 53.3 | 53.2 | 50.9 | met |
+| Worst stacked-FET VDS from VPA/3, 4 to 16 mA (%) | at most 20 | 7.5 | 13.8 | 7.2 | met |
+| Buffer phase margin, every code, both ranges (deg) | at least 55 | 78.7 | 84.4 | 72.6 | met |
+| Replica loop phase margin, every code, both ranges (deg) | at least 55 | 71.1 | 74.1 | 68.3 | met |
+| Start-up after the later supply, both orders (us) | at most 10 | 6.68 | 8.83 | 4.94 | met |
+| Settling after a full-scale code step, high range (us) | at most 5 | 2.42 | 2.87 | 1.98 | met |
+| Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.447 | | | met |
+| RF drive lost to the bias network at 2.4 GHz (dB) | at most 0.5 | 0.430 | 0.423 | 0.438 | met |
+| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.980 | met |
+| Peak stack current at power-up (mA) | at most 20 | 16.33 | 16.07 | 16.74 | met |
+| Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 1068 | 260 | met |
+| Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 758 | 309 | 1226 | met |
+| Least VDS - VDSAT of the MSB unit and its cascode (mV) | at least 50 | 157 | 146 | 163 | met |
+| Model against transistors, decoder bench and reset, decoder flow | see limits | | | | not built |
+
+The rows without samples use nominal devices. The rows down to the bias current are the
+specification's; the six after it are the project's own, from its design review. The INL rows
+are stretch rows and gate nothing. In the one sample read code by code (ss_cold, sample 14) the
+INL is a smooth bow of -1.2 LSB (low range) and -1.6 LSB (high range) at mid-scale, with DNL
+under 0.19 LSB. A gate-voltage offset between the replica and the stack shifts the stack current
+by a share that falls as the current grows, which would bend the transfer this way; no run has
+yet confirmed that cause. The parts of the last row are on the pending list, with the drawn unit
+array and the four planted faults. The verdict of that run was `SIGNOFF OPEN`: everything that
+failed is on the pending list.
 
 ## Ports
 

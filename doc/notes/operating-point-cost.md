@@ -12,3 +12,7 @@ staircase in transient instead: 8 us for codes 0 to 3, 3 us to code 7 and 1.5 us
 that, with the stack current averaged over the last 0.2 us of each code. Each code's window is
 found from the code waveform itself. The stability testbench keeps one operating point a code and
 uses the KLU solver, which roughly halves its run time.
+
+In the CI run of commit de4f6a8 one operating point of the stability testbench (ss_cold, high
+range, code 44) converged only through ngspice's transient fallback. Its margins (86.0 and 74.8
+degrees) lie within 0.1 degree of codes 43 and 45.
