@@ -1,5 +1,8 @@
 # Buffer: failures met in the block testbenches
 
+Each was seen in a block testbench (schematic, `signoff sim` runs of the `buffer_*` decks in
+`benches/blocks/`, at tt, ss_cold and ff_hot) and mended there.
+
 - A plain PMOS pair had an intrinsic gain near 300 and left 0.33 to 0.57 mV of systematic
   offset. Each input device now has a wide device stacked on the same gate, with the pair's
   bodies on VPA, and the offset is under 0.12 mV.

@@ -1,6 +1,7 @@
 # DAC core: failures met in the block testbenches
 
-Each was seen in a block testbench of the unit array, switches or decoder and mended there.
+Each was seen in a block testbench of the unit array, switches or decoder (schematic, `signoff sim`
+runs of the decks now in `benches/blocks/`) and mended there.
 
 - pfet_01v8 units needed 1.2 to 1.3 V of VSG at 0.25 uA, which put IREF near 0.33 V at ss_cold.
   The units and cascodes became pfet_01v8_lvt (VSG 0.84 V, IREF 0.67 V).

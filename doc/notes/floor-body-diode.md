@@ -4,7 +4,7 @@ The first floor on X was a diode-connected nfet from the floor node FL into X, i
 with the body on X. Whenever the floor was off, FL sat below X, so the p-well to FL junction was
 forward biased and X leaked into FL. At full scale the replica carried 96 uA of the 252 uA that
 the range mirror put into X. The replica block testbench with ideal current sources showed it at
-tt.
+tt (schematic, `make blocks BENCH=replica_loop`).
 
 Fix: the floor became a current comparison. Four stack units on G take their current out of the
 IFL reference at node N; only what IFL has left over reaches an NMOS diode, and a PMOS mirror

@@ -1,7 +1,7 @@
 # Operating points in the whole circuit
 
 Every operating point of the whole circuit needs dynamic gmin stepping, about 1,000 to 2,000
-Newton iterations and 6 s, and so does every point of a DC sweep, even one that changes nothing.
+Newton iterations and 6 s (ngspice runs of the stack testbench's deck at tt, schematic), and so does every point of a DC sweep, even one that changes nothing.
 The smallest case that shows it is one nfet_01v8 with a cascode above it and 2 MOhm to VPA; it
 fails direct Newton for any tolerance or iteration limit tried, with either solver, with the
 project's models or the kit's own library file, while a transient through the same circuit

@@ -1,5 +1,8 @@
 # Range mirror and bias mirrors: failures met in the block testbenches
 
+Each was seen in a block testbench (schematic, `signoff sim` runs of the `range_*` and `bias_*`
+decks in `benches/blocks/`, at tt, ss_cold and ff_hot) and mended there.
+
 - AR used directly as the NMOS cascode gate left the mains 0.22 V of VDS and 1.1% of gain
   error, because a thick cascode's VGS plus a main's VDS does not fit under 1.1 V at ss_cold.
   AR now drives a 1:1 mirror, and a VDDA PMOS mirror builds the cascode gate above it.
