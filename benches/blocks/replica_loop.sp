@@ -3,7 +3,7 @@ VPA_SRC vpa 0 {vpa}
 IX vpa x DC 252u
 ILS g 0 20u
 IFL ifl 0 0.5u
-BT2 t2 0 V = v(g) + 0.4*(v(vpa) - v(g))
+BT2 t2 0 V = v(g) + 5/12*(v(vpa) - v(g))
 VPROBE xfb x DC 0 AC 0
 IPROBE 0 x DC 0 AC 0
 XREP x xfb g d t2 ifl vpa 0 replica
@@ -12,16 +12,28 @@ XREP x xfb g d t2 ifl vpa 0 replica
 set wr_singlescale
 set wr_vecnames
 
-* OPERATING POINTS OVER THE CODES
-foreach ix 0 0.25u 1u 2u 4u 8u 63u 126u 252u
-  alter ix dc = $ix
-  op
-  let vls = v(x) - v(g)
-  let mr = @m.xrep.xmr.msky130_fd_pr__nfet_01v8[id]
-  let mcm = @m.xrep.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xrep.xmc.msky130_fd_pr__nfet_01v8[vdsat]
-  let fl = v(xrep.n)
-  echo "ix $ix : g $&v(g) d $&v(d) x $&v(x) vls $&vls imr $&mr mc_margin $&mcm n $&fl"
-end
+* OPERATING POINTS
+* X current at code 0, code 1 of the low range and full scale of the high range.
+alter ix dc = 0
+op
+let imr = @m.xrep.xmr.msky130_fd_pr__nfet_01v8[id] * 1e6
+echo "code0_replica_ua = $&imr"
+alter ix dc = 1u
+op
+let imr = @m.xrep.xmr.msky130_fd_pr__nfet_01v8[id] * 1e6
+let floor = @m.xrep.xmpi1.msky130_fd_pr__pfet_g5v0d10v5[id] * 20e9
+let margin = (@m.xrep.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xrep.xmc.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+echo "code1_replica_ua = $&imr"
+echo "code1_floor_na = $&floor"
+echo "code1_mc_margin_mv = $&margin"
+alter ix dc = 252u
+op
+let vls = v(x) - v(g)
+let margin = (@m.xrep.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xrep.xmc.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+echo "fs_g_v = $&v(g)"
+echo "fs_x_v = $&v(x)"
+echo "fs_level_shift_v = $&vls"
+echo "fs_mc_margin_mv = $&margin"
 
 * LOOP GAIN
 foreach ix 0 1u 4u 252u
