@@ -13,11 +13,11 @@ xpmd pm pm VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xpmo vcn pm VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 uA into the cascode bias
 
 * KEEP-ALIVE
-* About 35 nA always flows into IN, an eighth of an LSB at the stack at every code. At code 0 it
+* About 75 nA always flows into IN, 0.3 LSB at the stack at every code. At code 0 it
 * keeps both mirror diodes just below conduction, so code 1 and a low-code start-up need not slew
 * them from the rails through several pF of gate.
 xka IN pm kas VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; longest binned device, 1/12 of the 1 uA diode
-xrka VDDA kas VSS sky130_fd_pr__res_high_po w=0.35 l=995 ; 1 MOhm degeneration brings 80 nA down to 35 nA
+xrka VDDA kas VSS sky130_fd_pr__res_high_po w=0.35 l=995 ; 1 MOhm of degeneration for a fraction of the 1 uA diode current
 xbc vcn vcn nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; output cascode density at full scale
 xbt nb vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; triode, main VDS 0.24 to 0.37 V
 xcvcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, holds the cascode gate through an input step

@@ -56,7 +56,7 @@ it. Rows and figures are those of ``signoff/stack_bias.toml`` and its locked lim
        then waits for 2 uA to charge X (13 us at ss_cold, low range code 2).
      - major
      - One-way floor on X in ``replica``, off at code 1 and above; buffer linear down to
-       0.1 V. A keep-alive of about 35 nA into the range mirror input keeps its diodes near
+       0.1 V. A keep-alive of about 75 nA into the range mirror input keeps its diodes near
        conduction at code 0.
      - ``startup`` row (low range code 2 and high range code 63, both supply orders);
        ``stability`` prints the code-0 state of each loop.

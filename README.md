@@ -74,8 +74,9 @@ failed is on the pending list.
 | VG2, VG3 | output | VB + 5/12 and 10/12 of VPA - VB | upper gates, through 50 kOhm |
 
 The stack current is I = 64 x 4 x R x code x IREF/40, with R = 1 or 4, so an LSB is 64 uA in the
-low range and 256 uA in the high range. At code 0 about 35 nA keeps the range mirror alive and
-the stack carries a fraction of an LSB.
+low range and 256 uA in the high range. A keep-alive current into the range mirror input holds
+its diodes near conduction at code 0, where the stack then carries 19 uA (low range) and 77 uA
+(high range) at tt, about 0.3 LSB (schematic, the linearity testbench in the CI run of de4f6a8).
 
 ## Use
 
