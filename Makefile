@@ -14,6 +14,7 @@ DECODER := build/decoder/thermo_decoder.spice
 # MAIN JOB
 all: build
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	@cat build/signoff/stack_bias.sim.function/spec/function/tt/post.log
 
 build: decoder
 
