@@ -585,9 +585,7 @@ def bench_powerup(folder, root):
         print(f"{name}: {volts:.3f} V across {device} at {at * 1e6:.1f} us; stack peak {peak * 1e3:.3f} mA; {len(devices)} devices")
         worst_voltage = volts if worst_voltage is None else max(worst_voltage, volts)
         worst_current = peak if worst_current is None else max(worst_current, peak)
-    # Millivolts: with reltol at 1e-3 a node is only known to a few mV, and the 1.98 V analog
-    # supply itself sits at the limit at ff_hot, where the feed rings by some microvolts.
-    figure("device_max_v", round(worst_voltage, 3))
+    figure("device_max_v", worst_voltage)
     figure("stack_peak_ma", worst_current * 1e3)
 
 

@@ -9,4 +9,5 @@ tt (schematic, `make blocks BENCH=replica_loop`).
 Fix: the floor became a current comparison. Four stack units on G take their current out of the
 IFL reference at node N; only what IFL has left over reaches an NMOS diode, and a PMOS mirror
 copies it into X. Every junction in the path stays reverse biased when the floor is off, and the
-floor leaks 2 pA into X at code 1.
+floor leaks 0.06 nA into X at code 1 of the low range (schematic, `make blocks
+BENCH=replica_loop` at tt, after the floor mirror became twenty copies).

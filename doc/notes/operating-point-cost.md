@@ -16,3 +16,7 @@ uses the KLU solver, which roughly halves its run time.
 In the CI run of commit de4f6a8 one operating point of the stability testbench (ss_cold, high
 range, code 44) converged only through ngspice's transient fallback. Its margins (86.0 and 74.8
 degrees) lie within 0.1 degree of codes 43 and 45.
+
+The first whole sign-off run lost the stability testbench at ff_hot: ngspice kept every plot of
+128 operating points and 512 AC sweeps, grew past 8 GB and was killed. Each code's plots are now
+destroyed once its loop gains are written, and the run takes about 7 minutes a corner.
