@@ -21,7 +21,7 @@ low until the reference current is alive.
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads, no
 layout extracted yet), made by `signoff run signoff/stack_bias.toml` in the CI run of commit
-de4f6a8 on a clean clone. Mismatch rows give the worst of 30 fixed-seed samples at each corner.
+0207605 on a clean clone. Mismatch rows give the worst of 30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ de4f6a8 on a clean clone. Mismatch rows give the worst of 30 fixed-seed samples 
 | Settling after a full-scale code step, high range (us) | at most 5 | 2.42 | 2.87 | 1.98 | met |
 | Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.447 | | | met |
 | RF drive lost to the bias network at 2.4 GHz (dB) | at most 0.5 | 0.430 | 0.423 | 0.438 | met |
-| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.980 | met |
+| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.98001 | missed at ff_hot, pending |
 | Peak stack current at power-up (mA) | at most 20 | 16.33 | 16.07 | 16.74 | met |
 | Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 1068 | 260 | met |
 | Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 758 | 309 | 1226 | met |
@@ -56,9 +56,11 @@ are stretch rows and gate nothing. In the one sample read code by code (ss_cold,
 INL is a smooth bow of -1.2 LSB (low range) and -1.6 LSB (high range) at mid-scale, with DNL
 under 0.19 LSB. A gate-voltage offset between the replica and the stack shifts the stack current
 by a share that falls as the current grows, which would bend the transfer this way; no run has
-yet confirmed that cause. The parts of the last row are on the pending list, with the drawn unit
-array and the four planted faults. The verdict of that run was `SIGNOFF OPEN`: everything that
-failed is on the pending list.
+yet confirmed that cause. The power-up row misses at ff_hot by 10 uV: there the 1.98 V analog
+supply itself stands across a decoder gate whose input dips 10 uV below VSS at the end of the
+2 us VDDA ramp with IREF open. It stays on the pending list with that reason. The parts of the
+last row are on the pending list too, with the drawn unit array and the four planted faults. The
+verdict of that run was `SIGNOFF OPEN`: everything that failed is on the pending list.
 
 ## Ports
 
@@ -76,7 +78,7 @@ failed is on the pending list.
 The stack current is I = 64 x 4 x R x code x IREF/40, with R = 1 or 4, so an LSB is 64 uA in the
 low range and 256 uA in the high range. A keep-alive current into the range mirror input holds
 its diodes near conduction at code 0, where the stack then carries 19 uA (low range) and 77 uA
-(high range) at tt, about 0.3 LSB (schematic, the linearity testbench in the CI run of de4f6a8).
+(high range) at tt, about 0.3 LSB (schematic, the linearity testbench in the CI run of 0207605).
 
 ## Use
 
