@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work, by reading the specification and the plan and by
 hand calculation from the kit's model files. A second reading of the plan added case 9. Each case
 below names the failing case, its severity, the fix in the design and the test or run that covers
-it. Rows and figures are those of ``signoff/stack_bias.toml`` and its locked limits.
+it. The figures of cases 1 to 8 come from the review's hand calculation; those of case 9 from an
+operating point of one switch at ss_cold (schematic). The rows named are those of the sign-off
+configuration and its locked limits; their results are in the README, from the CI run of 0207605.
 
 .. list-table::
    :header-rows: 1
