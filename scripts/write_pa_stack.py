@@ -12,14 +12,14 @@ def stack_netlist():
         ".subckt pa_stack VPA VG1 VG2 VG3 RFIN RFOUT VSS",
         "",
         "* FET1, FET2, FET3",
-        "* Each FET is 64 separate instances of the replica's unit, so each draws its own mismatch",
-        "* and takes the same width-dependent corner shift as the replica. Bodies sit on their own sources.",
+        f"* Each FET is {UNITS} of the replica's unit as one kit device. m gives the width and mult",
+        f"* divides the threshold mismatch by sqrt({UNITS}), the spread of {UNITS} units apart, while the",
+        "* corner shift stays that of one unit's width, as in the replica. Bodies sit on their own sources.",
     ]
     for fet, (drain, gate, source) in enumerate((("D1", "VG1", "VSS"), ("D2", "VG2", "D1"), ("D3", "VG3", "D2")), 1):
-        for unit in range(UNITS):
-            lines.append(f"XF{fet}U{unit} {drain} {gate} {source} {source} {UNIT}")
-        lines.append("")
+        lines.append(f"XF{fet} {drain} {gate} {source} {source} {UNIT} mult={UNITS} m={UNITS}")
     lines += [
+        "",
         "* GATE DECOUPLING",
         "XC2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
         "XC3 VG3 VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",

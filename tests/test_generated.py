@@ -15,12 +15,14 @@ class GeneratedStack(unittest.TestCase):
             with open(target) as fresh, open(os.path.join(ROOT, "benches", "pa_stack.spice")) as committed:
                 self.assertEqual(fresh.read(), committed.read())
 
-    def test_stack_has_64_units_a_fet(self):
+    def test_each_fet_is_64_units(self):
         with open(os.path.join(ROOT, "benches", "pa_stack.spice")) as handle:
             lines = handle.read().split("\n")
         for fet in (1, 2, 3):
-            units = [line for line in lines if line.startswith(f"XF{fet}U")]
-            self.assertEqual(len(units), 64)
+            devices = [line for line in lines if line.startswith(f"XF{fet} ")]
+            self.assertEqual(len(devices), 1)
+            self.assertIn(" w=8 l=0.15 nf=2 ", devices[0])
+            self.assertTrue(devices[0].endswith(" mult=64 m=64"))
 
 
 if __name__ == "__main__":
