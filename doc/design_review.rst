@@ -65,7 +65,8 @@ configuration and its locked limits; their results are in the README, from the C
    * - 7
      - With r2 = 0.39 the top FET takes r3 of the VGS spread (+19.5% to +22% at ss_cold).
      - major
-     - r2 = 0.40 and r3 = 0.80 (five equal ladder units).
+     - Twelve equal ladder units from VB: r2 = 5/12 (0.417) and r3 = 10/12 (0.833). The top FET's
+       share is then centred between ss_cold at 16 mA and ff_hot at 4 mA.
      - ``stack_vds`` row at every corner.
    * - 8
      - The 1 pF of the testbench's IREF node lets VDDA ripple modulate the reference
