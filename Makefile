@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder test unit signoff pending blocks stack clean
+.PHONY: all build decoder test unit signoff pending blocks crossings stack clean
 
 # MAIN JOB
 all: build
@@ -50,6 +50,16 @@ pending:
 # BLOCK TESTBENCHES
 blocks: build
 	$(SIGNOFF) sim $(BLOCKS) $(BENCH) --corner $(CORNER)
+
+# CROSSINGS
+# Run once outside CI, before the corners count as closed.
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,ff_hot_low_supply_rc_high
+CROSSING_BENCHES := dac_levels decoder_truth range_match bias_startup replica_loop buffer_loop function stack
+
+crossings: build
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings/spec/values.csv $$(git rev-parse --short HEAD) doc/crossings.md
 
 clean:
 	rm -rf build
