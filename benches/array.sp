@@ -72,6 +72,8 @@ while code < 64
   let code = code + 1
 end
 
+let held = v(u1)
+echo "out_v = $&held"
 echo "dnl_lsb = $&worst"
 echo "dnl_code = $&worst_code"
 let full_scale = full_scale * 1e6

@@ -9,6 +9,14 @@ IREF_SRC iref 0 10u
 XDUT vdda vpa 0 iref code0 code1 code2 code3 code4 code5 range vg1 vg2 vg3 stack_bias
 VRANGE vrange 0 DC 0
 
+* ARRAY HEADROOM COPY
+* Extraction renumbers the drawn array's devices, so the MSB margins are read from one unit copied
+* here. Its gates sit on the array's gate lines and ESENSE holds its output at the MSB group's
+* output, so it sees the same terminal voltages without loading either node.
+XSENSES sense_s xdut.xcore.xarray.g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSENSEC sense_out xdut.xcore.xarray.c sense_s vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ESENSE sense_out 0 xdut.xcore.u7 0 1
+
 * CODE STAIRCASE
 * 8 us for codes 0 to 3 and 3 us to code 7, where the mirrors run on under a microampere, then
 * 1.5 us a code. A short dwell leaves the same fraction of each one-LSB step unsettled, which
@@ -30,7 +38,7 @@ VCODE vcode 0 PWL(0 0 8u 0 8.001u 1 16u 1 16.001u 2 24u 2 24.001u 3 32u 3 32.001
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vstack) v(vcode) @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcore.xarray.xu7s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xarray.xu7s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xarray.xu7c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xarray.xu7c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save i(vstack) v(vcode) @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xsenses.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsenses.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsensec.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsensec.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * LOW RANGE, THEN HIGH RANGE
 foreach rangebit 0 1
@@ -40,8 +48,8 @@ foreach rangebit 0 1
   let code = v(vcode)
   let mc = @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vdsat]
   let pcas = abs(@m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let unit = abs(@m.xdut.xcore.xarray.xu7s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xarray.xu7s.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let cascode = abs(@m.xdut.xcore.xarray.xu7c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xarray.xu7c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let unit = abs(@m.xsenses.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsenses.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let cascode = abs(@m.xsensec.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsensec.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   wrdata linearity_{$rangebit}.txt code istack mc pcas unit cascode
   destroy all
 end

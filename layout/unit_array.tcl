@@ -138,7 +138,7 @@ for {set i -1} {$i < $grid_rows} {incr i} {
     if {$slot > $widest} { set widest $slot }
 }
 
-# Row pitch from the widest channel: 2.0 um clear above the drains and 2.05 um below the gates
+# Row pitch set by the widest channel, with 2.0 um clear above the drains and 2.05 um below the gates
 set row_pitch [expr {ceil((4.05 + $track_width + ($widest - 1) * $track_pitch) * 100.0) / 100.0}]
 
 proc track_y {i net} {
@@ -156,7 +156,9 @@ device level_shift sky130_fd_pr__res_high_po_0p69 {w 0.69 l 20}
 
 # UNIT CELL
 # The cascode sits left of its source with both diffusion tops level. The stubs cross the
-# whole channel, so a via alone picks the track.
+# whole channel, so a via alone picks the track. Offsets follow the generated devices, whose
+# contact columns lie 6.03 to 6.26 um either side of the source centre and 0.28 to 0.51 um
+# either side of the cascode centre.
 load array_unit -silent
 place unit_cascode 0 1.0
 place unit_source 7.15 0
@@ -214,7 +216,7 @@ set grid_bottom [expr {-$row_pitch + 1.9}]
 set grid_top [expr {($grid_rows - 1) * $row_pitch + $row_pitch - 1.9}]
 
 # Common n-well
-rect nwell [expr {$grid_left - 0.3}] [expr {-2.2}] [expr {$grid_right + 0.3}] [expr {($grid_rows - 1) * $row_pitch + 2.2}]
+rect nwell [expr {$grid_left - 0.3}] -2.2 [expr {$grid_right + 0.3}] [expr {($grid_rows - 1) * $row_pitch + 2.2}]
 
 # STRAPS
 # Outputs leave on the right, inner nodes and gate lines on the left. Straps are metal 3.
@@ -252,24 +254,25 @@ dict for {key xs} $via_x {
 }
 
 # FILTER RESISTORS
-# Below the grid, side by side. Each end rises or falls in metal 2 to its own level and runs
-# left to its strap; the leftmost resistor takes the nearest level, so no two runs cross.
-set resistor_center [expr {$grid_bottom - 18.0}]
+# Below the grid, side by side, with each pad 1.0 um beyond its end of the body. Each end rises
+# or falls in metal 2 to its own level and runs left to its strap. The leftmost resistor takes
+# the nearest levels, so no two runs cross.
+set resistor_middle [expr {$grid_bottom - 18.0}]
 set resistors {
     level_shift    0.69 10.0 GREF IREF
     filter_gate    0.35  5.0 G    GREF
     filter_cascode 0.35  1.5 C    IREF
 }
-set resistor_top [expr {$resistor_center + 13.5}]
-set resistor_bottom [expr {$resistor_center - 13.5}]
+set resistor_top [expr {$resistor_middle + 13.5}]
+set resistor_bottom [expr {$resistor_middle - 13.5}]
 set k 0
 foreach {cell width half_length top_net bottom_net} $resistors {
     set x [expr {$grid_left + 4.0 + $k * 5.0}]
-    place $cell $x $resistor_center
+    place $cell $x $resistor_middle
     set pad [expr {max(0.18, $width / 2.0 - 0.05)}]
     foreach {net pad_y level} [list \
-            $top_net [expr {$resistor_center + $half_length + 1.0}] [expr {$resistor_top + $k * 1.0}] \
-            $bottom_net [expr {$resistor_center - $half_length - 1.0}] [expr {$resistor_bottom - $k * 1.0}]] {
+            $top_net [expr {$resistor_middle + $half_length + 1.0}] [expr {$resistor_top + $k * 1.0}] \
+            $bottom_net [expr {$resistor_middle - $half_length - 1.0}] [expr {$resistor_bottom - $k * 1.0}]] {
         rect metal1 [expr {$x - $pad}] [expr {$pad_y - 0.2}] [expr {$x + $pad}] [expr {$pad_y + 0.2}]
         via1 $x $pad_y
         rect metal2 [expr {$x - 0.14}] [expr {min($pad_y, $level) - 0.2}] [expr {$x + 0.14}] [expr {max($pad_y, $level) + 0.2}]
@@ -280,11 +283,11 @@ foreach {cell width half_length top_net bottom_net} $resistors {
     incr k
 }
 
-# Substrate contact for the VSS label, on the level shift resistor's guard ring
+# VSS label on the level-shift guard ring
 set x [expr {$grid_left + 4.0 - 0.91}]
-rect mcon [expr {$x - 0.085}] [expr {$resistor_center - 0.085}] [expr {$x + 0.085}] [expr {$resistor_center + 0.085}]
-rect metal1 [expr {$x - 0.115}] [expr {$resistor_center - 0.6}] [expr {$x + 0.115}] [expr {$resistor_center + 0.6}]
-set vss_label [list [expr {$x - 0.115}] [expr {$resistor_center - 0.6}] [expr {$x + 0.115}] [expr {$resistor_center + 0.6}] metal1]
+rect mcon [expr {$x - 0.085}] [expr {$resistor_middle - 0.085}] [expr {$x + 0.085}] [expr {$resistor_middle + 0.085}]
+rect metal1 [expr {$x - 0.115}] [expr {$resistor_middle - 0.6}] [expr {$x + 0.115}] [expr {$resistor_middle + 0.6}]
+set vss_label [list [expr {$x - 0.115}] [expr {$resistor_middle - 0.6}] [expr {$x + 0.115}] [expr {$resistor_middle + 0.6}] metal1]
 
 # MIM CAPACITORS
 # Six on G and six on C, with every bottom plate on VDDA. A 0.2 um gap between the columns
@@ -300,9 +303,11 @@ set cap_top [expr {$cap_middle + $cap_half_height}]
 set cap_bottom [expr {$cap_middle - $cap_half_height}]
 rect metal3 [expr {$cap_g_x + $cap_half_width - 0.1}] [expr {$cap_bottom + 0.6}] [expr {$cap_c_x - $cap_half_width + 0.1}] [expr {$cap_top - 0.6}]
 
-# Top plate contacts lie 0.73 um left of the cell centre
+# The top plate strip lies 0.73 um left of the generator cell's origin, and the bottom plate
+# strip starts 16.41 um right of it.
 set cap_g_plate [expr {$cap_g_x - 0.73}]
 set cap_c_plate [expr {$cap_c_x - 0.73}]
+set cap_c_bottom_strip [expr {$cap_c_x + 16.41}]
 
 # G from below, C from above, VDDA straight across
 set level [expr {$cap_bottom - 2.0}]
@@ -315,7 +320,7 @@ rect metal4 [expr {$cap_c_plate - 0.5}] [expr {$cap_top - 0.1}] [expr {$cap_c_pl
 rect metal4 [expr {$cap_c_plate - 0.5}] [expr {$level - 0.2}] [expr {$left_strap(C) + 0.2}] [expr {$level + 0.2}]
 via3 $left_strap(C) $level
 dict lappend strap_y "left C" $level
-rect metal4 [expr {$cap_c_x + 16.41}] [expr {$cap_middle - 1.0}] [expr {$left_strap(VDDA) + 0.2}] [expr {$cap_middle + 1.0}]
+rect metal4 $cap_c_bottom_strip [expr {$cap_middle - 1.0}] [expr {$left_strap(VDDA) + 0.2}] [expr {$cap_middle + 1.0}]
 via3 $left_strap(VDDA) $cap_middle
 dict lappend strap_y "left VDDA" $cap_middle
 
