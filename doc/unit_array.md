@@ -20,9 +20,9 @@ channel, which holds 20 metal 2 tracks at 0.44 um.
 
 ## Placement
 
-The 139 working units sit in 13 rows of 11, inside a ring of dummy units. Each group is placed in
-pairs that are point-symmetric about the centre, and B0 takes the centre cell, so the centroid of
-every group falls on the array centre in both axes. The script counts each group's units and sums
+The 139 working units and four dummies fill 13 rows of 11, inside a ring of dummy units. Each
+group is placed in pairs that are point-symmetric about the centre, and B0 takes the centre cell,
+so the centroid of every group falls on the array centre in both axes. The script counts each group's units and sums
 their offsets from the centre before it draws anything, and stops if a count or a sum is wrong.
 
 The code units fill the central 7 by 9 block. The unary groups were dealt in a serpentine order
