@@ -82,8 +82,9 @@ configuration and its locked limits; their results are in the README, from the C
      - major
      - Steering switches are pfet_01v8_lvt (source at 0.88 V in the same case); the units and
        cascodes are lvt as well.
-     - ``linearity`` prints the least VDS - VDSAT of the MSB unit and its cascode at full
-       scale; project row ``array_margin`` (at least 50 mV) at every corner.
+     - ``linearity`` prints the least VDS - VDSAT of a unit and its cascode at full scale, read
+       from a copy on the drawn array's gate lines held at the MSB group's output;
+       project row ``array_margin`` (at least 50 mV) at every corner.
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which
