@@ -4,12 +4,13 @@ CONFIG := signoff/stack_bias.toml
 BLOCKS := benches/blocks/blocks.toml
 BENCH ?= replica_loop
 CORNER ?= tt
+JOBS ?= 2
 export TMPDIR ?= /tmp
 
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder test unit signoff pending blocks stack clean
+.PHONY: all build decoder test unit signoff pending blocks stability-density stack clean
 
 # MAIN JOB
 all: build
@@ -50,6 +51,11 @@ pending:
 # BLOCK TESTBENCHES
 blocks: build
 	$(SIGNOFF) sim $(BLOCKS) $(BENCH) --corner $(CORNER)
+
+# ONE-OFF CHECKS
+# Not in CI: loop margins at 6 and 40 points a decade, every code, every corner.
+stability-density: build
+	$(SIGNOFF) sim $(BLOCKS) stability_density --corner tt,ss_cold,ff_hot -j $(JOBS)
 
 clean:
 	rm -rf build

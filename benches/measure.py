@@ -503,22 +503,45 @@ def bench_stack(folder):
     figure("vds_error_pct", vds_error_pct(rows))
 
 
+def loop_results(folder, loop, prefix=""):
+    """{tag: (closes, margin, crossover, peak)} for every code of one loop's Tian runs."""
+    runs = sorted(glob.glob(os.path.join(folder, f"{prefix}{loop}_*_v.txt")))
+    if not runs:
+        raise MeasureError(f"no {prefix}{loop} loop runs")
+    results = {}
+    for voltage_run in runs:
+        tag = os.path.basename(voltage_run)[len(prefix) + len(loop) + 1:-6]
+        frequency, voltage = complex_columns(*read_wrdata(voltage_run))
+        frequency_i, current = complex_columns(*read_wrdata(voltage_run[:-6] + "_i.txt"))
+        if frequency != frequency_i:
+            raise MeasureError(f"{loop} {tag}: sweeps differ")
+        if not {"vx", "ix"} <= set(voltage) or not {"vx", "ix"} <= set(current):
+            raise MeasureError(f"{loop} {tag}: vx or ix missing")
+        gain = tian_loop_gain(voltage["vx"], voltage["ix"], current["vx"], current["ix"])
+        results[tag] = phase_margin(frequency, gain)
+    return results
+
+
+def fallback_points(log_path):
+    """Tags of the codes whose operating point came from ngspice's transient fallback."""
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: missing")
+    tag, found = None, []
+    with open(log_path, errors="replace") as handle:
+        for line in handle:
+            if line.startswith("operating point at "):
+                tag = line.split()[-1]
+            elif "Transient op started" in line:
+                found.append(tag or "before the first code")
+    return found
+
+
 def bench_stability(folder):
+    fallbacks = fallback_points(os.path.join(folder, "run.log"))
     for loop in ("buffer", "replica"):
+        results = loop_results(folder, loop)
         margins = []
-        runs = sorted(glob.glob(os.path.join(folder, f"{loop}_*_v.txt")))
-        if not runs:
-            raise MeasureError(f"no {loop} loop runs")
-        for voltage_run in runs:
-            tag = os.path.basename(voltage_run)[len(loop) + 1:-6]
-            frequency, voltage = complex_columns(*read_wrdata(voltage_run))
-            frequency_i, current = complex_columns(*read_wrdata(voltage_run[:-6] + "_i.txt"))
-            if frequency != frequency_i:
-                raise MeasureError(f"{loop} {tag}: sweeps differ")
-            if not {"vx", "ix"} <= set(voltage) or not {"vx", "ix"} <= set(current):
-                raise MeasureError(f"{loop} {tag}: vx or ix missing")
-            gain = tian_loop_gain(voltage["vx"], voltage["ix"], current["vx"], current["ix"])
-            closes, margin, crossover, peak = phase_margin(frequency, gain)
+        for tag, (closes, margin, crossover, peak) in sorted(results.items()):
             if closes:
                 margins.append((margin, tag, crossover))
                 if tag.endswith("_c0"):
@@ -528,9 +551,41 @@ def bench_stability(folder):
         if not margins:
             raise MeasureError(f"the {loop} loop never closes")
         margin, tag, crossover = min(margins)
-        print(f"{loop} loop: least margin at {tag}, crossover {crossover / 1e6:.3g} MHz; {len(margins)} of {len(runs)} codes close")
+        print(f"{loop} loop: least margin at {tag}, crossover {crossover / 1e6:.3g} MHz; {len(margins)} of {len(results)} codes close")
         figure(f"{loop}_pm_deg", margin)
-        figure(f"{loop}_open_codes", len(runs) - len(margins))
+        figure(f"{loop}_open_codes", len(results) - len(margins))
+    # Each AC analysis solves its own operating point, so one code can count up to four times.
+    if fallbacks:
+        print(f"operating points from the transient fallback: {' '.join(fallbacks)}")
+    figure("fallback_points", len(fallbacks))
+
+
+def bench_stability_density(folder):
+    """Margins of every code at the CI's 6 points a decade against 40 points a decade."""
+    for loop in ("buffer", "replica"):
+        coarse = loop_results(folder, loop, "coarse_")
+        fine = loop_results(folder, loop, "fine_")
+        if sorted(coarse) != sorted(fine):
+            raise MeasureError(f"{loop}: the two sweeps hold different codes")
+        shifts = []
+        for tag in coarse:
+            if coarse[tag][0] != fine[tag][0]:
+                raise MeasureError(f"{loop} {tag}: the loop closes at one density only")
+            if coarse[tag][0]:
+                shifts.append((abs(fine[tag][1] - coarse[tag][1]), tag))
+        if not shifts:
+            raise MeasureError(f"the {loop} loop never closes")
+        worst_coarse = min((coarse[tag][1], tag) for _, tag in shifts)
+        worst_fine = min((fine[tag][1], tag) for _, tag in shifts)
+        largest, largest_tag = max(shifts)
+        tag = worst_coarse[1]
+        print(f"{loop} loop: least margin {worst_coarse[0]:.2f} deg at {tag} with 6 a decade, "
+              f"{fine[tag][1]:.2f} deg there with 40 a decade; least with 40 a decade "
+              f"{worst_fine[0]:.2f} deg at {worst_fine[1]}; largest change {largest:.2f} deg at {largest_tag}")
+        figure(f"{loop}_pm_coarse_deg", worst_coarse[0])
+        figure(f"{loop}_pm_fine_deg", worst_fine[0])
+        figure(f"{loop}_shift_deg", abs(fine[tag][1] - coarse[tag][1]))
+        figure(f"{loop}_shift_largest_deg", largest)
 
 
 def bench_settling(folder):
@@ -595,6 +650,7 @@ BENCHES = {
     "ripple": bench_ripple,
     "stack": bench_stack,
     "stability": bench_stability,
+    "stability_density": bench_stability_density,
     "settling": bench_settling,
     "startup": bench_startup,
 }

@@ -31,8 +31,8 @@ while const.rangebit < 2
   while const.code < 64
     alter vcode dc = $&const.code
     set tag = r{$&const.rangebit}_c{$&const.code}
+    * Each AC analysis solves its own operating point, so no separate op is run.
     echo "operating point at $tag"
-    op
 
     * BUFFER
     alter vpb acmag = 1

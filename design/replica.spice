@@ -14,6 +14,8 @@ XCB SF G sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass, keeps the follo
 * Eight more stack units on G take their current out of the IFL reference at N. Only the part of
 * IFL that they leave over reaches MND. Twenty times that is mirrored into X, so the floor is off
 * at code 1 and up, yet lifts X from VSS within a few microseconds after power-up.
+* With the floor off no current flows in the diode at P, which would leave P without a DC path
+* and let the twenty copies leak into X. A small copy of IFL holds P at VPA instead.
 XMFP IFL IFL VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IFL diode, 0.5 uA
 XMFS N IFL VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference into N
 XMF1 N G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ stack unit, senses the replica current
@@ -27,6 +29,7 @@ XMF8 N G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58
 XMND N N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes what the units leave over
 XMNS P N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy up to VPA
 XMPD P P VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, off with no floor current
+XMPH P IFL VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 34 nA holds P at VPA while the floor is off
 XMPI1 X P VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twenty copies lift X at up to 10 uA after power-up
 XMPI2 X P VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy
 XMPI3 X P VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy

@@ -224,6 +224,143 @@ class LoopProbeInNgspice(unittest.TestCase):
             shutil.rmtree(folder)
 
 
+def probe_runs(gain, transfer=1e-3):
+    """Probe readings (vx and ix of the voltage run, then of the current run) of a unilateral loop with gain T."""
+    runs = ([], [], [], [])
+    for value in gain:
+        readings = LoopGain.measurements(None, transfer, 0, -value * transfer, 0)
+        for run, reading in zip(runs, readings):
+            run.append(reading)
+    return runs
+
+
+def constant_phase(frequency, margin, unity_hz=1e6):
+    """|T| falls 20 dB a decade through 1 at unity_hz with a flat phase, so any density reads `margin`."""
+    return [unity_hz / hz * cmath.exp(1j * math.radians(margin - 180)) for hz in frequency]
+
+
+class StabilityFolders(unittest.TestCase):
+    """The stability post-processing on Tian runs written here with known margins."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write_loop(self, name, frequency, gain):
+        vx_v, i_v, vx_i, i_i = probe_runs(gain)
+        for suffix, vx, ix in (("v", vx_v, i_v), ("i", vx_i, i_i)):
+            lines = [" frequency vx vx ix ix"]
+            for hz, a, b in zip(frequency, vx, ix):
+                a, b = complex(a), complex(b)
+                lines.append(f" {hz:.9e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}")
+            with open(os.path.join(self.folder, f"{name}_{suffix}.txt"), "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+
+    def write_log(self, text):
+        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+            handle.write(text)
+
+    def run_bench(self, bench):
+        environment = dict(os.environ, SIGNOFF_DIR=self.folder)
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench],
+                                capture_output=True, text=True, env=environment)
+        figures = {}
+        for line in result.stdout.splitlines():
+            if " = " in line:
+                name, value = line.split(" = ")
+                figures[name] = float(value)
+        return result, figures
+
+    def test_probe_runs_give_back_the_loop(self):
+        frequency = log_sweep(1e3, 3e8, 6)
+        gain = constant_phase(frequency, 70)
+        got = measure.tian_loop_gain(*probe_runs(gain))
+        for a, b in zip(got, gain):
+            self.assertLess(abs(a - b) / abs(b), 1e-9)
+
+    def test_least_margin_in_both_orders(self):
+        frequency = log_sweep(1e3, 3e8, 6)
+        for first, second in ((80, 65), (65, 80)):
+            for loop, offset in (("buffer", 0), ("replica", -10)):
+                self.write_loop(f"{loop}_r0_c1", frequency, constant_phase(frequency, first + offset))
+                self.write_loop(f"{loop}_r1_c7", frequency, constant_phase(frequency, second + offset))
+            self.write_log("operating point at r0_c1\noperating point at r1_c7\n")
+            result, figures = self.run_bench("stability")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures["buffer_pm_deg"], 65, places=3)
+            self.assertAlmostEqual(figures["replica_pm_deg"], 55, places=3)
+            worst = "r1_c7" if second < first else "r0_c1"
+            self.assertIn(f"buffer loop: least margin at {worst}", result.stdout)
+            self.assertEqual(figures["fallback_points"], 0)
+
+    def test_fallback_points_are_counted_by_code(self):
+        frequency = log_sweep(1e3, 3e8, 6)
+        for loop in ("buffer", "replica"):
+            self.write_loop(f"{loop}_r1_c44", frequency, constant_phase(frequency, 70))
+        self.write_log("operating point at r1_c43\nNote: Dynamic gmin stepping completed\n"
+                       "operating point at r1_c44\nNote: Transient op started\nNote: Transient op started\n")
+        result, figures = self.run_bench("stability")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["fallback_points"], 2)
+        self.assertIn("transient fallback: r1_c44 r1_c44", result.stdout)
+
+    def test_missing_current_run_fails(self):
+        frequency = log_sweep(1e3, 3e8, 6)
+        for loop in ("buffer", "replica"):
+            self.write_loop(f"{loop}_r0_c1", frequency, constant_phase(frequency, 70))
+        self.write_log("operating point at r0_c1\n")
+        os.remove(os.path.join(self.folder, "replica_r0_c1_i.txt"))
+        result, figures = self.run_bench("stability")
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("replica_pm_deg", figures)
+
+    def test_missing_log_fails(self):
+        frequency = log_sweep(1e3, 3e8, 6)
+        for loop in ("buffer", "replica"):
+            self.write_loop(f"{loop}_r0_c1", frequency, constant_phase(frequency, 70))
+        result, figures = self.run_bench("stability")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(figures, {})
+
+    def write_density(self, margins):
+        """margins: {tag: (coarse, fine)} for both loops, the replica 10 degrees lower."""
+        coarse, fine = log_sweep(1e3, 3e8, 6), log_sweep(1e3, 3e8, 40)
+        for tag, (low, high) in margins.items():
+            for loop, offset in (("buffer", 0), ("replica", -10)):
+                self.write_loop(f"coarse_{loop}_{tag}", coarse, constant_phase(coarse, low + offset))
+                self.write_loop(f"fine_{loop}_{tag}", fine, constant_phase(fine, high + offset))
+
+    def test_density_shift_at_the_worst_code_in_both_orders(self):
+        for margins in ({"r0_c1": (80, 79.5), "r0_c2": (70, 70.8)}, {"r0_c1": (70, 70.8), "r0_c2": (80, 79.5)}):
+            for name in os.listdir(self.folder):
+                os.remove(os.path.join(self.folder, name))
+            self.write_density(margins)
+            result, figures = self.run_bench("stability_density")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures["buffer_pm_coarse_deg"], 70, places=3)
+            self.assertAlmostEqual(figures["buffer_pm_fine_deg"], 70.8, places=3)
+            self.assertAlmostEqual(figures["buffer_shift_deg"], 0.8, places=3)
+            self.assertAlmostEqual(figures["replica_shift_largest_deg"], 0.8, places=3)
+
+    def test_largest_shift_away_from_the_worst_code(self):
+        self.write_density({"r0_c1": (80, 78.0), "r0_c2": (70, 70.3)})
+        result, figures = self.run_bench("stability_density")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures["buffer_shift_deg"], 0.3, places=3)
+        self.assertAlmostEqual(figures["buffer_shift_largest_deg"], 2.0, places=3)
+
+    def test_density_code_sets_must_match(self):
+        self.write_density({"r0_c1": (80, 79.5), "r0_c2": (70, 70.8)})
+        for loop in ("buffer", "replica"):
+            for suffix in ("v", "i"):
+                os.remove(os.path.join(self.folder, f"fine_{loop}_r0_c2_{suffix}.txt"))
+        result, figures = self.run_bench("stability_density")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(figures, {})
+
+
 class Settling(unittest.TestCase):
     def exponential(self, rising):
         time = [index * 1e-8 for index in range(2001)]

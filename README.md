@@ -93,6 +93,7 @@ by Yosys during the build.
 | `make` | builds the decoder and runs the whole circuit in transient at typical, printing the stack current at codes 0, 1, 8, 31, 32 and 63 of both ranges |
 | `make test` | runs the project's own tests, then `signoff run signoff/stack_bias.toml` whole, then prints `signoff/pending` |
 | `make blocks BENCH=name CORNER=tt` | runs one block testbench of `benches/blocks/` |
+| `make stability-density` | runs both loops at every code and corner at 6 and 40 points a decade, a one-off check outside CI |
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice, Yosys,
 GNU make and Python 3, and the sky130A kit under `$PDK_ROOT`. `signoff run` ends with one line:
