@@ -36,6 +36,11 @@ the stability testbench at ss_cold within signoff's 30 minutes. On this machine 
 28 s a linearity run at tt and 373 s for the stability testbench at ss_cold. We did not find what
 made the CI run so much slower.
 
+Nothing else makes the linearity testbench slow. At ss_cold its high-range staircase took 9,823
+accepted and 2,579 rejected time steps, about three Newton iterations each, after one operating
+point. The KLU solver cut that run from 14.0 to 12.5 s, and we left the deck on the sparse solver
+so that its figures stay exactly as they were.
+
 A whole run is then about 37 CPU minutes, of which the 93 linearity runs take 25. With one ngspice
 a core we expect about 5 minutes of wall time on 8 cores, where the three stability runs start
 first and set the pace, and about 20 minutes on 2. The extracted unit array is not in these runs
