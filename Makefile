@@ -5,12 +5,13 @@ ARRAY_CONFIG := signoff/unit_array.toml
 BLOCKS := benches/blocks/blocks.toml
 BENCH ?= replica_loop
 CORNER ?= tt
+JOBS ?= 2
 export TMPDIR ?= /tmp
 
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stack clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density stack clean
 
 # MAIN JOB
 all: build
@@ -82,6 +83,11 @@ CROSSING_BENCHES := dac_levels decoder_truth range_match bias_startup replica_lo
 crossings: build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings/spec/values.csv $$(git rev-parse --short HEAD) doc/crossings.md
+
+# ONE-OFF CHECKS
+# Not in CI: loop margins at 6 and 40 points a decade, every code, every corner.
+stability-density: build
+	$(SIGNOFF) sim $(BLOCKS) stability_density --corner tt,ss_cold,ff_hot -j $(JOBS)
 
 clean:
 	rm -rf build
