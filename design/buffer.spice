@@ -32,15 +32,13 @@ xlimit OUT OUT src src sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.6
 * or while the bias comes up. It then holds OUT at VSS and lifts stage1, so the output stage is
 * already on when the loop takes over and OUT rises from below.
 xensrc en IBIAS VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 uA, full on while the bias node is pulled to VSS
-xleak1 leak1 VSS VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series give about 1 uA with no bias
-xleak2 leak2 VSS leak1 VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second of three
-xleak3 en VSS leak2 VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ third of three
+xleak en VSS VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.6 uA with no bias, the longest and narrowest binned device
 xensense en mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps en under 50 mV through the 0.7 V dip of the mirror gate in a falling step
 xinvp enb en VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter
 xinvn enb en VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter
 xwakesrc wake IBIAS VPA VPA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 5 uA, strong at low VPA, none without bias
 xwakesw stage1 enb wake VPA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-xfollow VPA en stage1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts stage1 with no bias, under 3.5 uA with the leak
+xfollow VPA en stage1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts stage1 with no bias, under 5.5 uA with the leak
 xclamp OUT en VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the ladder and source once en passes 1.2 V
 
 * COMPENSATION

@@ -19,3 +19,12 @@ Each was seen in a block testbench (schematic, `signoff sim` runs of the `buffer
   IBIAS mirror, with a weak NMOS follower for the case of no bias.
 - Releasing a hard clamp on OUT with the first stage at VSS set up a relaxation oscillation in
   the VPA ramp; the first stage is lifted first.
+- The clamp's `en` node was pulled up by three w=1 l=20 PMOS in series. With VDDA absent or IREF
+  open, the two nodes between them had no DC path and sat at -1.26 V and -1.34 V at ff_hot in
+  the power-up testbench (schematic, `signoff sim signoff/stack_bias.toml powerup --corner
+  ff_hot`). The kit bins this device only up to l=20, so the chain became one w=0.42 l=20
+  device. It gives 1.6 uA with no bias at tt in place of 1.1 uA. The lowest buffer node in
+  the same testbench is now -37 mV (ss_cold, VPA first), and the buffer block testbenches
+  (`make blocks BENCH=buffer_step`, `buffer_loop`, `buffer_offset`, `buffer_power` at tt,
+  ss_cold and ff_hot) moved by at most 3 mV of step undershoot and 0.6 uA of supply current. With
+  no bias the buffer draws up to 5.3 uA at ff_hot, up from 3.5 uA.
