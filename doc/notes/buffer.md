@@ -23,8 +23,9 @@ Each was seen in a block testbench (schematic, `signoff sim` runs of the `buffer
   open, the two nodes between them had no DC path and sat at -1.26 V and -1.34 V at ff_hot in
   the power-up testbench (schematic, `signoff sim signoff/stack_bias.toml powerup --corner
   ff_hot`). The kit bins this device only up to l=20, so the chain became one w=0.42 l=20
-  device. It gives 1.6 uA with no bias at tt in place of 1.1 uA. The lowest buffer node in
-  the same testbench is now -37 mV (ss_cold, VPA first), and the buffer block testbenches
-  (`make blocks BENCH=buffer_step`, `buffer_loop`, `buffer_offset`, `buffer_power` at tt,
-  ss_cold and ff_hot) moved by at most 3 mV of step undershoot and 0.6 uA of supply current. With
-  no bias the buffer draws up to 5.3 uA at ff_hot, up from 3.5 uA.
+  device, which gives 1.6 uA with no bias at tt in place of 1.1 uA. The lowest buffer node in
+  the same testbench is now -37 mV (ss_cold, VPA first). In the buffer block testbenches
+  (`make blocks BENCH=buffer_step`, `buffer_loop`, `buffer_offset` and `buffer_power`, at tt,
+  ss_cold and ff_hot) the step undershoot at ff_hot fell from 11.2 to 7.9 mV and the ramp
+  overshoot from 0.11 to 0.085 V. The supply current grew by 0.6 uA, and by 1.8 uA with no
+  bias at ff_hot (5.3 uA). Every other figure moved by under 1%.
