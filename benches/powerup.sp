@@ -4,12 +4,21 @@
 .include benches/rig.spice
 
 .param tdd = 1.2m tpa = 0.1m ramp = 1m ddon = 1 ref = 10u
-VDDA_SRC vdda_s 0 PWL(0 0 {tdd} 0 {tdd+ramp} {ddon*vdd})
-VPA_SRC vpa_s 0 PWL(0 0 {tpa} 0 {tpa+ramp} {vpa})
+
+* SUPPLY RAMPS
+* Each supply ramps as a raised cosine, so its slope never steps. A linear ramp's corner steps the
+* charging current in the 1 nH feed and rings the pin 5 to 10 uV above the supply, which at ff_hot
+* is already the 1.8 V devices' limit.
+BVDDA vdda_s 0 V = {ddon*vdd} * (time < {tdd} ? 0 : time > {tdd+ramp} ? 1 : 0.5 - 0.5*cos(pi*(time - {tdd})/{ramp}))
+BVPA vpa_s 0 V = {vpa} * (time < {tpa} ? 0 : time > {tpa+ramp} ? 1 : 0.5 - 0.5*cos(pi*(time - {tpa})/{ramp}))
 IREF_SRC iref 0 PWL(0 0 {tdd} 0 {tdd+ramp} {ref})
 XDUT vdda vpa 0 iref code0 code1 code2 code3 code4 code5 range vg1 vg2 vg3 stack_bias
 VCODE vcode 0 DC 63
 VRANGE vrange 0 DC 1
+
+* Trapezoidal integration rings point to point by a few microvolts on the decoder's stacked
+* nodes at the end of a ramp; gear does not.
+.options method=gear
 
 .control
 echo "" > cases.txt
