@@ -60,7 +60,7 @@ let lo = $vpav - 1.8
 let hi = $vpav - 1.2
 dc vpc $&lo $&hi 0.01
 let i = -i(vpc)
-let err = vecmax(abs(i / 4u - 1)) * 100
+let err = vecmax(abs(i / 16u - 1)) * 100
 echo "ipc_err_max_pct = $&err"
 let lo = $vpav - 1.3
 let hi = $vpav - 0.7

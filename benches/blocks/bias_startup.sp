@@ -28,7 +28,7 @@ let ipc = -i(vpc)
 let ifl = -i(vfl)
 let els = abs(ils / 20u - 1)
 let ebuf = abs(ibuf / 5u - 1)
-let epc = abs(ipc / 4u - 1)
+let epc = abs(ipc / 16u - 1)
 let efl = abs(ifl / 0.5u - 1)
 meas tran tls when els=0.01 fall=last
 meas tran tbuf when ebuf=0.01 fall=last

@@ -11,7 +11,7 @@ lpa vpal vpa 1n
 * INPUTS AND LOAD
 iin 0 in 15.75u
 iar 0 ar 1u
-iipc ipc 0 4u
+iipc ipc 0 16u
 vrange range 0 0
 vx x 0 1.8
 

@@ -11,7 +11,7 @@ lpa vpal vpa 1n
 * INPUTS AND LOAD
 iin 0 in pulse(0 15.75u 100n 1n 1n 1.5u 5u)
 iar 0 ar 1u
-iipc ipc 0 4u
+iipc ipc 0 16u
 vx x 0 {xhold}
 .param xhold=1.8
 

@@ -11,7 +11,7 @@ lpa vpal vpa 1n
 * INPUTS AND LOAD
 iin 0 in 15.75u
 iar 0 ar 1u
-iipc ipc 0 4u
+iipc ipc 0 16u
 rrange range vdda 1k
 vx x 0 1.4
 
@@ -45,7 +45,7 @@ foreach state 1 2 3 4
   if $state = 4
     alter @iin[dc] = 15.75u
     alter @iar[dc] = 1u
-    alter @iipc[dc] = 4u
+    alter @iipc[dc] = 16u
     alter @vx[dc] = 1.4
   end
   op
