@@ -2,14 +2,16 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/stack_bias.toml
 BLOCKS := benches/blocks/blocks.toml
+RECORDS := benches/records/records.toml
 BENCH ?= replica_loop
 CORNER ?= tt
+SAMPLE ?= 14
 export TMPDIR ?= /tmp
 
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder test unit signoff pending blocks stack clean
+.PHONY: all build decoder test unit signoff pending blocks inl-cause stack clean
 
 # MAIN JOB
 all: build
@@ -50,6 +52,12 @@ pending:
 # BLOCK TESTBENCHES
 blocks: build
 	$(SIGNOFF) sim $(BLOCKS) $(BENCH) --corner $(CORNER)
+
+# RECORDS
+# A run is one sample and sample N takes seed N, so this runs samples 1 to SAMPLE and prints the last.
+inl-cause: build
+	$(SIGNOFF) sim $(RECORDS) inl_cause --corner $(CORNER) --samples $(SAMPLE) -j 2
+	@grep -A64 '^range' build/signoff/records.sim.inl_cause/spec/inl_cause/$(CORNER)_sample_$(SAMPLE)/run.log
 
 clean:
 	rm -rf build
