@@ -29,3 +29,7 @@ Each was seen in a block testbench (schematic, `signoff sim` runs of the `buffer
   ss_cold and ff_hot) the step undershoot at ff_hot fell from 11.2 to 7.9 mV and the ramp
   overshoot from 0.11 to 0.085 V. The supply current grew by 0.6 uA, and by 1.8 uA with no
   bias at ff_hot (5.3 uA). Every other figure moved by under 1%.
+- Under a 0 dBm RF drive the PA puts up to 1.26 V peak to peak of 2.4 GHz on VPA (ss_cold). Its
+  troughs starved the input pair, and the pair's gate capacitance carried the ripple onto G. The
+  buffer now runs from VPA through 1 kOhm and 10 pF (see the note on the gate bias under RF
+  drive).
