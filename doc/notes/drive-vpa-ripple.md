@@ -36,7 +36,7 @@ overshoot in a VPA ramp by up to 14 mV, and the VPA rejection at 1 MHz by 0.3 to
 | Shift of VG1 (mV) | 0.24 | 1.52 | 0.58 |
 
 These are from `signoff sim signoff/stack_bias.toml drive` on this branch (schematic). The three
-corners take 7.2 CPU-minutes together, about 4 of them at ss_cold.
+corners take 7.2 CPU-minutes together, about 2.4 minutes each.
 
 ## Step size
 
