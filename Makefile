@@ -3,15 +3,17 @@ PYTHON ?= python3
 CONFIG := signoff/stack_bias.toml
 ARRAY_CONFIG := signoff/unit_array.toml
 BLOCKS := benches/blocks/blocks.toml
+RECORDS := benches/records/records.toml
 BENCH ?= replica_loop
 CORNER ?= tt
 JOBS ?= 2
+SAMPLE ?= 14
 export TMPDIR ?= /tmp
 
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density stack clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack clean
 
 # MAIN JOB
 all: build
@@ -88,6 +90,12 @@ crossings: build
 # Not in CI: loop margins at 6 and 40 points a decade, every code, every corner.
 stability-density: build
 	$(SIGNOFF) sim $(BLOCKS) stability_density --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+# RECORDS
+# A run is one sample and sample N takes seed N, so this runs samples 1 to SAMPLE and prints the last.
+inl-cause: build
+	$(SIGNOFF) sim $(RECORDS) inl_cause --corner $(CORNER) --samples $(SAMPLE) -j 2
+	@grep -A64 '^range' build/signoff/records.sim.inl_cause/spec/inl_cause/$(CORNER)_sample_$(SAMPLE)/run.log
 
 clean:
 	rm -rf build
