@@ -17,6 +17,9 @@ XSW8 B2 CODE2 OUT VSS VDDA VSS steer_switch
 XSW9 B1 CODE1 OUT VSS VDDA VSS steer_switch
 XSW10 B0 CODE0 OUT VSS VDDA VSS steer_switch
 
+* SUPPLY
+XDECAP VDDA VSS supply_decap
+
 * RANGE AND BIAS
 XRANGE OUT RANGE X AR IPC VDDA VPA VSS range_mirror
 XBIAS AB G IBUF IPC IGD IFL VDDA VPA VSS bias_mirrors
