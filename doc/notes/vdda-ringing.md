@@ -1,8 +1,8 @@
 # VDDA ringing on the drawn array
 
 With the extracted unit array in the whole circuit, the linearity testbench took 116 to 128 s a
-run at tt against 15 to 17 s on the schematic (`signoff sim signoff/stack_bias.toml linearity
---corner tt --samples 0`, at commit 82c3bcb, with and without `--schematic`). The
+run at tt (`signoff sim signoff/stack_bias.toml linearity --corner tt --samples 0`, commits
+57fec20 and 82c3bcb), against 15.4 s with `--schematic` at 57fec20. The
 extraction puts 4.5 pF of n-well and wiring capacitance from VDDA to VSS. With the testbench's
 1 nH supply feed that is a 2.1 GHz tank with a Q near 30, and every decoder edge rang it for tens
 of nanoseconds. The staircase needed 14,129 time points a range in place of about 6,500.
