@@ -1,8 +1,8 @@
 # VDDA ringing on the drawn array
 
-With the extracted unit array in the whole circuit, the linearity testbench took 116 to 128 s a
+With the extracted unit array in the whole circuit, the linearity testbench took 102 to 128 s a
 run at tt (`signoff sim signoff/stack_bias.toml linearity --corner tt --samples 0`, commits
-57fec20 and 82c3bcb), against 15.4 s with `--schematic` at 57fec20. The
+57fec20, 09de320 and 82c3bcb), against 15.4 s with `--schematic` at 57fec20. The
 extraction puts 4.5 pF of n-well and wiring capacitance from VDDA to VSS. With the testbench's
 1 nH supply feed that is a 2.1 GHz tank with a Q near 30, and every decoder edge rang it for tens
 of nanoseconds. The staircase needed 14,129 time points a range in place of about 6,500.
