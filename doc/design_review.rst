@@ -5,7 +5,8 @@ The plan was reviewed before any design work, by reading the specification and t
 hand calculation from the kit's model files. A second reading of the plan added case 9. Each case
 below names the failing case, its severity, the fix in the design and the test or run that covers
 it. The figures of cases 1 to 8 come from the review's hand calculation; those of case 9 from an
-operating point of one switch at ss_cold (schematic). The rows named are those of the sign-off
+operating point of one switch at ss_cold (schematic). Cases 10 to 17 were met in simulation after
+the first landing; their figures are from the schematic unless a row names the extracted array. The rows named are those of the sign-off
 configuration and its locked limits; their results are in the README, from the CI run of 0207605.
 
 .. list-table::
@@ -85,6 +86,70 @@ configuration and its locked limits; their results are in the README, from the C
      - ``linearity`` prints the least VDS - VDSAT of a unit and its cascode at full scale, read
        from a copy on the drawn array's gate lines held at the MSB group's output;
        project row ``array_margin`` (at least 50 mV) at every corner.
+   * - 10
+     - With each stacked FET as 64 separate instances, five operating points of the stability
+       testbench at ss_cold fell back to a transient operating point and the run passed 30
+       minutes. The floor mirror gate P in the replica had no DC path (18 GOhm) while the floor
+       was off.
+     - major
+     - Each stacked FET is one kit device with m = 64 and mult = 64; a 34 nA copy of IFL holds P
+       at VPA. Direct Newton still fails from ngspice's own start, as it does for one cascoded
+       array unit into a resistor, so gmin stepping stays the path (note on operating points).
+     - ``stability`` prints ``fallback_points``, zero at every corner in the stability runs of
+       commit 75af58e; linearity at tt with 30 samples on both stacks (note on the stack as one
+       device).
+   * - 11
+     - The stability sweep reads each margin from 6 points a decade, which could hide a
+       narrow dip.
+     - minor
+     - None needed: at the worst code of each loop at each corner 40 points a decade move the
+       margin by at most 0.20 degree.
+     - ``make stability-density`` at commit 75af58e (note on loop margin density).
+   * - 12
+     - The buffer's no-bias pull-up was three long PMOS in series, whose inner nodes floated to
+       -1.3 V at ff_hot with VDDA absent or IREF open.
+     - minor
+     - One w=0.42 l=20 device.
+     - ``powerup`` bench and the buffer block testbenches at every corner, commit ba0ab32.
+   * - 13
+     - The power-up device voltage printed 1.98001 V at ff_hot, 10 uV over: trapezoidal ringing
+       on the decoder's stacked nodes and the linear ramp's corner ringing the 1 nH feed.
+     - minor
+     - Raised-cosine supply ramps and gear integration in the power-up testbench; the rig is
+       unchanged.
+     - ``powerup_device_voltage`` row, 1.9799997 V at ff_hot in the runs of commit dd39c65.
+   * - 14
+     - Start-up took 8.83 us of 10 us at ss_cold, set by the bias chain (array gates, AB, the
+       range mirror's cascode biases and IPC).
+     - minor
+     - lvt bias mains, 4 uA NMOS and 16 uA PMOS cascode biases, IPC and IFL cascodes from a
+       filtered VDDA, a 20 uA floor.
+     - ``startup`` row, 7.48 us at ss_cold in the runs of commit d95e1eb (note on the start-up
+       bias chain).
+   * - 15
+     - The INL rows miss in some mismatch samples (1.23 and 1.62 LSB at ss_cold in the CI run of
+       0207605): a random gate-voltage offset of 6.5 mV sigma between the one-unit replica MR
+       and FET1, which weighs most at low codes.
+     - minor (stretch rows)
+     - None: a replica of two units needs about 0.72 mA of bias current, over the 0.7 mA row,
+       and a three-finger replica would cut the worst INL by only a fifth.
+     - ``make inl-cause`` prints stack current against 64 times the replica current code by
+       code (commit 7a622c9); the stretch rows ``inl_low`` and ``inl_high``.
+   * - 16
+     - The PA's 2.4 GHz current on VPA reached G through the buffer's input-pair capacitance and
+       was rectified by MR: VG1 fell 28 mV at tt under 0 dBm of drive, and VB 0.2 V at ss_cold.
+     - major
+     - The buffer runs from VPA through 1 kOhm and 10 pF, with its pair's bodies on the filtered
+       node.
+     - ``drive`` bench, project row ``drive_bias_shift`` (at most 5 mV), 0.24 to 1.52 mV in the
+       runs of commit 01106a0 (schematic).
+   * - 17
+     - On the drawn array, VDDA rang at 2.1 GHz with a Q near 30 after every decoder edge (4.5
+       pF of n-well on the 1 nH feed), and the linearity run grew from 15 s to over 100 s.
+     - minor
+     - ``supply_decap``: 10 pF MIM in series with 10 Ohm of poly from VDDA to VSS.
+     - ``linearity`` run time and every whole-circuit row on the extracted array, commit
+       204dad1 (note on VDDA ringing).
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which
