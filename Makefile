@@ -80,7 +80,7 @@ blocks: build
 # Run once outside CI, before the corners count as closed.
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,ff_hot_low_supply_rc_high
-CROSSING_BENCHES := dac_levels decoder_truth range_match bias_startup replica_loop buffer_loop function stack
+CROSSING_BENCHES := dac_levels decoder_truth range_match bias_startup replica_loop buffer_loop function stack settling
 
 crossings: build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings

@@ -14,6 +14,7 @@ BLOCKS = {
     "buffer": "buffer",
     "function": "whole circuit",
     "stack": "whole circuit",
+    "settling": "whole circuit",
 }
 
 
@@ -121,7 +122,7 @@ def main(argv):
         "# Crossings",
         "",
         f"Written by scripts/crossings_table.py from `make crossings` at commit {commit}: each block's shortest",
-        "testbench and the whole-circuit function and stack testbenches, at ss_cold (slow and cold at both",
+        "testbench and the whole-circuit function, stack and settling testbenches, at ss_cold (slow and cold at both",
         "low supplies) and at the crossings of benches/crossings.toml. A block row's bound is the block's",
         "share of a row of the specification or of the project, as the configuration gives it.",
         "",
