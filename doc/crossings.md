@@ -1,7 +1,7 @@
 # Crossings
 
-Written by scripts/crossings_table.py from `make crossings` at commit ee7f54d: each block's shortest
-testbench and the whole-circuit function and stack testbenches, at ss_cold (slow and cold at both
+Written by scripts/crossings_table.py from `make crossings` at commit 820a64c: each block's shortest
+testbench and the whole-circuit function, stack and settling testbenches, at ss_cold (slow and cold at both
 low supplies) and at the crossings of benches/crossings.toml. A block row's bound is the block's
 share of a row of the specification or of the project, as the configuration gives it.
 
@@ -52,5 +52,10 @@ share of a row of the specification or of the project, as the configuration give
 | whole circuit | stack | ff_hot_low_supply | stack.vds_error_pct | 8.221 % | at most 20 | met, schematic |
 | whole circuit | stack | ff_hot_rc_high | stack.vds_error_pct | 7.255 % | at most 20 | met, schematic |
 | whole circuit | stack | ff_hot_low_supply_rc_high | stack.vds_error_pct | 8.182 % | at most 20 | met, schematic |
+| whole circuit | settling | ss_cold | settling.settle_us | 2.875 us | at most 5 | met, schematic |
+| whole circuit | settling | ss_cold_rc_low | settling.settle_us | 1.76 us | at most 5 | met, schematic |
+| whole circuit | settling | ff_hot_low_supply | settling.settle_us | 1.999 us | at most 5 | met, schematic |
+| whole circuit | settling | ff_hot_rc_high | settling.settle_us | 3.264 us | at most 5 | met, schematic |
+| whole circuit | settling | ff_hot_low_supply_rc_high | settling.settle_us | 3.239 us | at most 5 | met, schematic |
 
-0 of 45 results missed.
+0 of 50 results missed.
