@@ -1,9 +1,11 @@
 # Crossings
 
-Written by scripts/crossings_table.py from `make crossings` at commit 820a64c: each block's shortest
+Written by scripts/crossings_table.py from `make crossings` at commit eaa4ec9: each block's shortest
 testbench and the whole-circuit function, stack and settling testbenches, at ss_cold (slow and cold at both
 low supplies) and at the crossings of benches/crossings.toml. A block row's bound is the block's
-share of a row of the specification or of the project, as the configuration gives it.
+share of a row of the specification or of the project, as the configuration gives it. The last
+word of a result is the view that signoff names: 'schematic' while any block of the run is a
+schematic. The unit array is the extracted layout in every run that holds it.
 
 | Block | Testbench | Crossing | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|---|
