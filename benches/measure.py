@@ -537,11 +537,22 @@ def fallback_points(log_path):
 
 
 def bench_stability(folder):
-    fallbacks = fallback_points(os.path.join(folder, "run.log"))
+    """Both loops at every code of both ranges, one run folder a range."""
+    fallbacks = []
+    results = {"buffer": {}, "replica": {}}
+    for rangebit in (0, 1):
+        part = os.path.join(folder, f"range{rangebit}")
+        if not os.path.isdir(part):
+            raise MeasureError(f"{part}: missing")
+        fallbacks += fallback_points(os.path.join(part, "run.log"))
+        for loop in results:
+            found = loop_results(part, loop)
+            if any(not tag.startswith(f"r{rangebit}_") for tag in found):
+                raise MeasureError(f"{part}: {loop} runs of another range")
+            results[loop].update(found)
     for loop in ("buffer", "replica"):
-        results = loop_results(folder, loop)
         margins = []
-        for tag, (closes, margin, crossover, peak) in sorted(results.items()):
+        for tag, (closes, margin, crossover, peak) in sorted(results[loop].items()):
             if closes:
                 margins.append((margin, tag, crossover))
                 if tag.endswith("_c0"):
@@ -551,9 +562,9 @@ def bench_stability(folder):
         if not margins:
             raise MeasureError(f"the {loop} loop never closes")
         margin, tag, crossover = min(margins)
-        print(f"{loop} loop: least margin at {tag}, crossover {crossover / 1e6:.3g} MHz; {len(margins)} of {len(results)} codes close")
+        print(f"{loop} loop: least margin at {tag}, crossover {crossover / 1e6:.3g} MHz; {len(margins)} of {len(results[loop])} codes close")
         figure(f"{loop}_pm_deg", margin)
-        figure(f"{loop}_open_codes", len(results) - len(margins))
+        figure(f"{loop}_open_codes", len(results[loop]) - len(margins))
     # Each AC analysis solves its own operating point, so one code can count up to four times.
     if fallbacks:
         print(f"operating points from the transient fallback: {' '.join(fallbacks)}")

@@ -1,14 +1,18 @@
-* Loop gain of the buffer and of the replica loop at every code of both ranges
+* Loop gain of the buffer and of the replica loop at every code of one range
 .include design/stack_bias.spice
 .include benches/pa_stack.spice
 .include benches/rig.spice
+
+* The range comes from the parameter rangebit, which benches/stability.sh sets for each of its
+* two runs.
+.csparam range = {rangebit}
 
 VDDA_SRC vdda_s 0 {vdd}
 VPA_SRC vpa_s 0 {vpa}
 IREF_SRC iref 0 10u
 XDUT vdda vpa 0 iref code0 code1 code2 code3 code4 code5 range vg1 vg2 vg3 vb vbfb x xfb stack_bias_core
 VCODE vcode 0 DC 0
-VRANGE vrange 0 DC 0
+VRANGE vrange 0 DC {rangebit}
 
 * LOOP PROBES
 * A 0 V source opens each loop between its driving node and the input it feeds, and a current
@@ -23,50 +27,43 @@ set wr_singlescale
 set wr_vecnames
 option klu
 let code = 0
-let rangebit = 0
 
-while const.rangebit < 2
-  alter vrange dc = $&const.rangebit
-  let const.code = 0
-  while const.code < 64
-    alter vcode dc = $&const.code
-    set tag = r{$&const.rangebit}_c{$&const.code}
-    * Each AC analysis solves its own operating point, so no separate op is run.
-    echo "operating point at $tag"
+while const.code < 64
+  alter vcode dc = $&const.code
+  set tag = r{$&range}_c{$&const.code}
+  echo "operating point at $tag"
 
-    * BUFFER
-    alter vpb acmag = 1
-    ac dec 6 1k 300meg
-    let vx = v(vb)
-    let ix = -i(vpb)
-    wrdata buffer_{$tag}_v.txt vx ix
-    alter vpb acmag = 0
-    alter ipb acmag = 1
-    ac dec 6 1k 300meg
-    let vx = v(vb)
-    let ix = -i(vpb)
-    wrdata buffer_{$tag}_i.txt vx ix
-    alter ipb acmag = 0
+  * BUFFER
+  alter vpb acmag = 1
+  ac dec 6 1k 300meg
+  let vx = v(vb)
+  let ix = -i(vpb)
+  wrdata buffer_{$tag}_v.txt vx ix
+  alter vpb acmag = 0
+  alter ipb acmag = 1
+  ac dec 6 1k 300meg
+  let vx = v(vb)
+  let ix = -i(vpb)
+  wrdata buffer_{$tag}_i.txt vx ix
+  alter ipb acmag = 0
 
-    * REPLICA
-    alter vpr acmag = 1
-    ac dec 6 1k 300meg
-    let vx = v(x)
-    let ix = -i(vpr)
-    wrdata replica_{$tag}_v.txt vx ix
-    alter vpr acmag = 0
-    alter ipr acmag = 1
-    ac dec 6 1k 300meg
-    let vx = v(x)
-    let ix = -i(vpr)
-    wrdata replica_{$tag}_i.txt vx ix
-    alter ipr acmag = 0
+  * REPLICA
+  alter vpr acmag = 1
+  ac dec 6 1k 300meg
+  let vx = v(x)
+  let ix = -i(vpr)
+  wrdata replica_{$tag}_v.txt vx ix
+  alter vpr acmag = 0
+  alter ipr acmag = 1
+  ac dec 6 1k 300meg
+  let vx = v(x)
+  let ix = -i(vpr)
+  wrdata replica_{$tag}_i.txt vx ix
+  alter ipr acmag = 0
 
-    * Each code's plots are dropped, or an ngspice run of 128 codes grows past 8 GB.
-    destroy all
-    let const.code = const.code + 1
-  end
-  let const.rangebit = const.rangebit + 1
+  * Each code's plots are dropped, or the run grows by gigabytes.
+  destroy all
+  let const.code = const.code + 1
 end
 .endc
 .end

@@ -248,19 +248,31 @@ class StabilityFolders(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def write_loop(self, name, frequency, gain):
+    def write_loop(self, name, frequency, gain, folder=None):
         vx_v, i_v, vx_i, i_i = probe_runs(gain)
         for suffix, vx, ix in (("v", vx_v, i_v), ("i", vx_i, i_i)):
             lines = [" frequency vx vx ix ix"]
             for hz, a, b in zip(frequency, vx, ix):
                 a, b = complex(a), complex(b)
                 lines.append(f" {hz:.9e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}")
-            with open(os.path.join(self.folder, f"{name}_{suffix}.txt"), "w") as handle:
+            with open(os.path.join(folder or self.folder, f"{name}_{suffix}.txt"), "w") as handle:
                 handle.write("\n".join(lines) + "\n")
 
-    def write_log(self, text):
-        with open(os.path.join(self.folder, "run.log"), "w") as handle:
-            handle.write(text)
+    def part(self, rangebit):
+        """The run folder of one range, as benches/stability.sh makes it."""
+        folder = os.path.join(self.folder, f"range{rangebit}")
+        os.makedirs(folder, exist_ok=True)
+        return folder
+
+    def write_code(self, tag, frequency, buffer_margin, replica_margin):
+        folder = self.part(int(tag[1]))
+        self.write_loop(f"buffer_{tag}", frequency, constant_phase(frequency, buffer_margin), folder)
+        self.write_loop(f"replica_{tag}", frequency, constant_phase(frequency, replica_margin), folder)
+
+    def write_log(self, text, rangebit=None):
+        for bit in (0, 1) if rangebit is None else (rangebit,):
+            with open(os.path.join(self.part(bit), "run.log"), "w") as handle:
+                handle.write(text)
 
     def run_bench(self, bench):
         environment = dict(os.environ, SIGNOFF_DIR=self.folder)
@@ -283,10 +295,10 @@ class StabilityFolders(unittest.TestCase):
     def test_least_margin_in_both_orders(self):
         frequency = log_sweep(1e3, 3e8, 6)
         for first, second in ((80, 65), (65, 80)):
-            for loop, offset in (("buffer", 0), ("replica", -10)):
-                self.write_loop(f"{loop}_r0_c1", frequency, constant_phase(frequency, first + offset))
-                self.write_loop(f"{loop}_r1_c7", frequency, constant_phase(frequency, second + offset))
-            self.write_log("operating point at r0_c1\noperating point at r1_c7\n")
+            self.write_code("r0_c1", frequency, first, first - 10)
+            self.write_code("r1_c7", frequency, second, second - 10)
+            self.write_log("operating point at r0_c1\n", 0)
+            self.write_log("operating point at r1_c7\n", 1)
             result, figures = self.run_bench("stability")
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(figures["buffer_pm_deg"], 65, places=3)
@@ -297,10 +309,11 @@ class StabilityFolders(unittest.TestCase):
 
     def test_fallback_points_are_counted_by_code(self):
         frequency = log_sweep(1e3, 3e8, 6)
-        for loop in ("buffer", "replica"):
-            self.write_loop(f"{loop}_r1_c44", frequency, constant_phase(frequency, 70))
+        self.write_code("r0_c3", frequency, 70, 70)
+        self.write_code("r1_c44", frequency, 70, 70)
+        self.write_log("operating point at r0_c3\n", 0)
         self.write_log("operating point at r1_c43\nNote: Dynamic gmin stepping completed\n"
-                       "operating point at r1_c44\nNote: Transient op started\nNote: Transient op started\n")
+                       "operating point at r1_c44\nNote: Transient op started\nNote: Transient op started\n", 1)
         result, figures = self.run_bench("stability")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures["fallback_points"], 2)
@@ -308,21 +321,40 @@ class StabilityFolders(unittest.TestCase):
 
     def test_missing_current_run_fails(self):
         frequency = log_sweep(1e3, 3e8, 6)
-        for loop in ("buffer", "replica"):
-            self.write_loop(f"{loop}_r0_c1", frequency, constant_phase(frequency, 70))
+        self.write_code("r0_c1", frequency, 70, 70)
+        self.write_code("r1_c1", frequency, 70, 70)
         self.write_log("operating point at r0_c1\n")
-        os.remove(os.path.join(self.folder, "replica_r0_c1_i.txt"))
+        os.remove(os.path.join(self.folder, "range0", "replica_r0_c1_i.txt"))
         result, figures = self.run_bench("stability")
         self.assertEqual(result.returncode, 1)
         self.assertNotIn("replica_pm_deg", figures)
 
     def test_missing_log_fails(self):
         frequency = log_sweep(1e3, 3e8, 6)
-        for loop in ("buffer", "replica"):
-            self.write_loop(f"{loop}_r0_c1", frequency, constant_phase(frequency, 70))
+        self.write_code("r0_c1", frequency, 70, 70)
+        self.write_code("r1_c1", frequency, 70, 70)
         result, figures = self.run_bench("stability")
         self.assertEqual(result.returncode, 1)
         self.assertEqual(figures, {})
+
+    def test_missing_range_fails(self):
+        frequency = log_sweep(1e3, 3e8, 6)
+        self.write_code("r0_c1", frequency, 70, 70)
+        self.write_log("operating point at r0_c1\n", 0)
+        result, figures = self.run_bench("stability")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("range1", result.stderr)
+        self.assertEqual(figures, {})
+
+    def test_runs_in_the_wrong_range_folder_fail(self):
+        frequency = log_sweep(1e3, 3e8, 6)
+        self.write_code("r0_c1", frequency, 70, 70)
+        self.write_loop("buffer_r0_c2", frequency, constant_phase(frequency, 70), self.part(1))
+        self.write_loop("replica_r0_c2", frequency, constant_phase(frequency, 70), self.part(1))
+        self.write_log("operating point at r0_c1\n")
+        result, figures = self.run_bench("stability")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("another range", result.stderr)
 
     def write_density(self, margins):
         """margins: {tag: (coarse, fine)} for both loops, the replica 10 degrees lower."""
@@ -459,10 +491,6 @@ class Netlists(unittest.TestCase):
             measure.device_max_voltage([("m1", ["a", "c"])], measure.read_raw(path)[-1])
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class BenchFolders(unittest.TestCase):
     """Whole post-processing steps on folders written here, as the testbenches would."""
 
@@ -525,3 +553,7 @@ class BenchFolders(unittest.TestCase):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "function"],
                                 capture_output=True, text=True, env=environment)
         self.assertEqual(result.returncode, 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -139,3 +139,20 @@ waveform itself. The stability testbench uses the KLU solver, which roughly halv
 The first whole sign-off run lost the stability testbench at ff_hot: ngspice kept every plot of
 128 codes and 512 AC sweeps, grew past 8 GB and was killed. Each code's plots are now destroyed
 once its loop gains are written.
+
+## The drawn array at ss_cold
+
+With the extracted unit array in the circuit, one Newton iteration costs about 0.55 ms in place
+of 0.22 ms, and at ss_cold dynamic gmin stepping fails and true gmin stepping takes over, about
+2,700 iterations a point. In the CI run of commit 88daed5 the stability testbench took 790 s at
+ss_cold (307 s at tt, 261 s at ff_hot), over the 10 minutes that one ngspice run may take.
+One-off runs of four operating points (ss_cold, high range, code 40, scratch copies of that
+run's deck) showed the failure gone once the range mirror's VDDA devices ran from 1.8 V, and a
+pfet_01v8_lvt cascode-bias mirror cured it in the circuit, but it also cut the keep-alive current
+by a factor of four and left the replica loop at code 0 with 4 degrees of margin, so it was not
+kept. `option noopiter` and other gmin step counts saved under 5%.
+
+The stability testbench is therefore a command (`benches/stability.sh`) that runs the two ranges
+as two ngspice processes side by side, one thread each, in their own folders. At ss_cold each
+took about 6.5 minutes (`signoff sim signoff/stack_bias.toml stability --corner ss_cold -j 2`,
+commit 3d7e1c6), with the same margins as the single run to five digits.
