@@ -155,4 +155,4 @@ kept. `option noopiter` and other gmin step counts saved under 5%.
 The stability testbench is therefore a command (`benches/stability.sh`) that runs the two ranges
 as two ngspice processes side by side, one thread each, in their own folders. At ss_cold each
 took about 6.5 minutes (`signoff sim signoff/stack_bias.toml stability --corner ss_cold -j 2`,
-commit 3d7e1c6), with the same margins as the single run to five digits.
+commit 0494784), with the same margins as the single run to five digits.
