@@ -5,9 +5,10 @@ The plan was reviewed before any design work, by reading the specification and t
 hand calculation from the kit's model files. A second reading of the plan added case 9. Each case
 below names the failing case, its severity, the fix in the design and the test or run that covers
 it. The figures of cases 1 to 8 come from the review's hand calculation; those of case 9 from an
-operating point of one switch at ss_cold (schematic). Cases 10 to 17 were met in simulation after
-the first landing; their figures are from the schematic unless a row names the extracted array. The rows named are those of the sign-off
-configuration and its locked limits; their results are in the README, from the CI run of 0207605.
+operating point of one switch at ss_cold (schematic). Cases 10 to 18 were met in simulation after
+the first landing; their figures are from the schematic unless a row names the extracted array.
+The rows named are those of the sign-off configuration and its locked limits; their results are
+in the README, from the CI run of ebc62ba.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +126,8 @@ configuration and its locked limits; their results are in the README, from the C
      - lvt bias mains, 4 uA NMOS and 16 uA PMOS cascode biases, IPC and IFL cascodes from a
        filtered VDDA, a 20 uA floor.
      - ``startup`` row, 7.48 us at ss_cold in the runs of commit d95e1eb (note on the start-up
-       bias chain).
+       bias chain). On the extracted array it is 7.70 us (CI run of ebc62ba), so the aim of
+       7.5 us holds on the schematic only.
    * - 15
      - The INL rows miss in some mismatch samples (1.23 and 1.62 LSB at ss_cold in the CI run of
        0207605): a random gate-voltage offset of 6.5 mV sigma between the one-unit replica MR
@@ -150,6 +152,16 @@ configuration and its locked limits; their results are in the README, from the C
      - ``supply_decap``: 10 pF MIM in series with 10 Ohm of poly from VDDA to VSS.
      - ``linearity`` run time and every whole-circuit row on the extracted array, commit
        204dad1 (note on VDDA ringing).
+   * - 18
+     - On the drawn array the stability testbench took 790 s at ss_cold, where dynamic gmin
+       stepping fails and each of its 512 operating points takes about 2,700 iterations; one
+       ngspice run may take 10 minutes.
+     - minor
+     - The testbench runs its two ranges as two ngspice processes side by side. A cascode-bias
+       mirror in lvt devices was tried and not kept: the whole sweep still failed dynamic gmin
+       stepping at most points, and the replica loop kept 4 degrees of margin at code 0.
+     - ``stability`` rows; 7.2 minutes for the longest range in the CI run of ebc62ba (note on
+       operating points).
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which

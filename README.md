@@ -6,61 +6,72 @@ rattles its 1.8 V analog supply. A cascoded PMOS current-steering DAC makes a re
 a range mirror scales it by 4 or 16 onto the PA supply, and a replica of the stack's input finger
 turns it into a gate voltage that a two-stage buffer copies through an RC low-pass onto the input
 gate. A resistor ladder on the PA supply sets the two upper gates, and a guard holds the gates
-low until the reference current is alive.
+low until the reference current is alive. The unit current array is drawn in Magic and every
+whole-circuit testbench simulates its extracted layout.
 
 ```
  IREF ─► unit_array ─► steer_switch x10 ─► range_mirror ─X─► replica ─G─► buffer ─VB─► gate_filter ─VF─► Riso ─► VG1
  CODE[5:3] ─► thermo_decoder ─┘   CODE[2:0] ─┘   RANGE ─┘       │  ▲ floor, level shift    │
                                      bias_mirrors ─► every bias  └─ MC gate on T2 ◄─ gate_ladder (foot on VB) ─► VG2, VG3
                                      gate_guard: holds VB, VF and G low until IREF is alive
- VDDA: unit_array, steer_switch, thermo_decoder, range_mirror input side, bias master
- VPA:  range_mirror output side, bias sinks, replica, buffer, gate_filter, gate_ladder, gate_guard
+ VDDA: unit_array, steer_switch, thermo_decoder, range_mirror input side, bias master, supply_decap
+ VPA:  range_mirror output side, bias sinks, replica, buffer (through its own RC), gate_filter, gate_ladder, gate_guard
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no
-layout extracted yet), made by `signoff run signoff/stack_bias.toml` in the CI run of commit
-0207605 on a clean clone. Mismatch rows give the worst of 30 fixed-seed samples at each corner.
+The figures below come from the CI run of commit ebc62ba on a clean clone (`bash .ci/run`, empty
+HOME, 8 cores). The unit array is its extracted layout in every row, and every other block is its
+schematic with estimated wire loads. Mismatch rows give the worst of 30 fixed-seed samples at each
+corner; the other rows use nominal devices.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Stack current error at the tested codes (% of FS) | at most 8 | 2.54 | 0.61 | 5.50 | met |
-| \|DNL\| low range, 30 samples (LSB) | at most 0.5 | 0.150 | 0.212 | 0.128 | met |
-| \|DNL\| high range, 30 samples (LSB) | at most 0.5 | 0.154 | 0.205 | 0.135 | met |
-| \|INL\| low range, 30 samples (LSB) | at most 0.5, stretch | 0.86 | 1.23 | 0.69 | missed, stretch |
-| \|INL\| high range, 30 samples (LSB) | at most 0.5, stretch | 1.25 | 1.62 | 1.08 | missed, stretch |
-| Full scale, low range (mA) | 3.68 to 4.32 | 4.098 | 4.019 | 4.219 | met |
+| \|DNL\| low range, 30 samples (LSB) | at most 0.5 | 0.153 | 0.207 | 0.125 | met |
+| \|DNL\| high range, 30 samples (LSB) | at most 0.5 | 0.159 | 0.200 | 0.147 | met |
+| \|INL\| low range, 30 samples (LSB) | at most 0.5, stretch | 0.91 | 1.11 | 0.76 | missed, stretch |
+| \|INL\| high range, 30 samples (LSB) | at most 0.5, stretch | 1.26 | 1.43 | 1.15 | missed, stretch |
+| Full scale, low range (mA) | 3.68 to 4.32 | 4.098 | 4.018 | 4.218 | met |
 | Full scale, high range (mA) | 14.72 to 17.28 | 16.32 | 16.05 | 16.73 | met |
-| Full-scale sigma over mean, low range | at most 0.15 | 0.085 | 0.097 | 0.076 | met |
-| Full-scale sigma over mean, high range | at most 0.10 | 0.055 | 0.060 | 0.051 | met |
-| VDDA ripple rejection at VG1, 1 to 100 MHz, low range (dB) | at least 30 | 56.6 | 55.2 | 54.6 | met |
-| VDDA ripple rejection at VG1, 1 to 100 MHz, high range (dB) | at least 30 | 53.3 | 53.2 | 50.9 | met |
+| Full-scale sigma over mean, low range | at most 0.15 | 0.054 | 0.063 | 0.048 | met |
+| Full-scale sigma over mean, high range | at most 0.10 | 0.036 | 0.040 | 0.033 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, low range (dB) | at least 30 | 54.7 | 53.5 | 52.5 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, high range (dB) | at least 30 | 48.7 | 49.9 | 46.6 | met |
 | Worst stacked-FET VDS from VPA/3, 4 to 16 mA (%) | at most 20 | 7.5 | 13.8 | 7.2 | met |
 | Buffer phase margin, every code, both ranges (deg) | at least 55 | 78.7 | 84.4 | 72.6 | met |
-| Replica loop phase margin, every code, both ranges (deg) | at least 55 | 71.1 | 74.1 | 68.3 | met |
-| Start-up after the later supply, both orders (us) | at most 10 | 6.68 | 8.83 | 4.94 | met |
-| Settling after a full-scale code step, high range (us) | at most 5 | 2.42 | 2.87 | 1.98 | met |
-| Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.447 | | | met |
+| Replica loop phase margin, every code, both ranges (deg) | at least 55 | 70.9 | 73.9 | 68.2 | met |
+| Start-up after the later supply, both orders (us) | at most 10 | 6.10 | 7.70 | 4.89 | met |
+| Settling after a full-scale code step, high range (us) | at most 5 | 2.44 | 2.87 | 2.01 | met |
+| Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.464 | | | met |
+| \|DNL\| of the drawn array alone, 30 samples (LSB) | at most 0.5 | 0.134 | 0.171 | 0.114 | met |
 | RF drive lost to the bias network at 2.4 GHz (dB) | at most 0.5 | 0.430 | 0.423 | 0.438 | met |
-| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.98001 | missed at ff_hot, pending |
+| Averaged VG1 shift under a 0 dBm 2.4 GHz drive (mV) | at most 5 | 0.24 | 2.09 | 0.56 | met |
+| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.9799997 | met |
 | Peak stack current at power-up (mA) | at most 20 | 16.33 | 16.07 | 16.74 | met |
-| Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 1068 | 260 | met |
-| Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 758 | 309 | 1226 | met |
-| Least VDS - VDSAT of the MSB unit and its cascode (mV) | at least 50 | 157 | 146 | 163 | met |
+| Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 1068 | 261 | met |
+| Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 745 | 298 | 1211 | met |
+| Least VDS - VDSAT of a unit and its cascode at full scale (mV) | at least 50 | 157 | 146 | 163 | met |
 | Model against transistors, decoder bench and reset, decoder flow | see limits | | | | not built |
 
-The rows without samples use nominal devices. The rows down to the bias current are the
-specification's; the six after it are the project's own, from its design review. The INL rows
-are stretch rows and gate nothing. In the one sample read code by code (ss_cold, sample 14) the
-INL is a smooth bow of -1.2 LSB (low range) and -1.6 LSB (high range) at mid-scale, with DNL
-under 0.19 LSB. A gate-voltage offset between the replica and the stack shifts the stack current
-by a share that falls as the current grows, which would bend the transfer this way; no run has
-yet confirmed that cause. The power-up row misses at ff_hot by 10 uV: there the 1.98 V analog
-supply itself stands across a decoder gate whose input dips 10 uV below VSS at the end of the
-2 us VDDA ramp with IREF open. It stays on the pending list with that reason. The parts of the
-last row are on the pending list too, with the drawn unit array and the four planted faults. The
-verdict of that run was `SIGNOFF OPEN`: everything that failed is on the pending list.
+The rows down to the bias current are the specification's, and the array's DNL row is the drawn
+array's own, judged by `signoff/unit_array.toml` with zero DRC errors and an LVS match. The seven
+rows after it are the project's own, from its design review. The INL rows are stretch rows and gate
+nothing: a random gate-voltage offset of about 6.5 mV sigma between the one-unit replica and the
+64-unit input FET bends the transfer, and a larger replica does not fit the bias-current row
+(design review, case 15). The power-up voltage at ff_hot is the 1.98 V analog supply itself,
+printed by signoff as 1.98. Start-up at ss_cold is 7.70 us on the drawn array against 7.48 us on
+the schematic; the aim of 7.5 us is met only on the schematic. Both planted faults were caught
+in this run, one by LVS and one by the function row. The verdicts were `SIGNOFF PASS` for the
+unit array and `SIGNOFF OPEN` for the whole DAC: everything that failed is on the pending list.
+
+| CI run of ebc62ba, clean clone, empty HOME | Wall time | CPU time |
+|---|---|---|
+| 8 cores | 14.2 min | 93.8 min |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | CORES2_WALL | CORES2_CPU |
+
+The longest single ngspice run was 7.2 min, one range of the stability testbench at ss_cold. The
+block testbenches at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 ## Ports
 
@@ -78,30 +89,38 @@ verdict of that run was `SIGNOFF OPEN`: everything that failed is on the pending
 The stack current is I = 64 x 4 x R x code x IREF/40, with R = 1 or 4, so an LSB is 64 uA in the
 low range and 256 uA in the high range. A keep-alive current into the range mirror input holds
 its diodes near conduction at code 0, where the stack then carries 19 uA (low range) and 77 uA
-(high range) at tt, about 0.3 LSB (schematic, the linearity testbench in the CI run of 0207605).
+(high range) at tt, about 0.3 LSB (extracted array, the linearity testbench in the CI run of
+ebc62ba).
 
 ## Use
 
 The circuits are hand-written SPICE in `design/`, one block a file, joined in
-`design/stack_bias.spice`. The testbenches are plain ngspice decks in `benches/`, with the
-three-FET stack in `benches/pa_stack.spice` and the shared supplies, reference and code drivers in
-`benches/rig.spice`. The decoder is `rtl/thermo_decoder.sv`, synthesised to sky130_fd_sc_hd cells
-by Yosys during the build.
+`design/stack_bias.spice`. The unit array's layout is drawn by `layout/unit_array.tcl` in Magic.
+The testbenches are plain ngspice decks in `benches/`, with the three-FET stack in
+`benches/pa_stack.spice` (written by `scripts/write_pa_stack.py`) and the shared supplies,
+reference and code drivers in `benches/rig.spice`. The decoder is `rtl/thermo_decoder.sv`,
+synthesised to sky130_fd_sc_hd cells by Yosys during the build.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the decoder and runs the whole circuit in transient at typical, printing the stack current at codes 0, 1, 8, 31, 32 and 63 of both ranges |
-| `make test` | runs the project's own tests, then `signoff run signoff/stack_bias.toml` whole, then prints `signoff/pending` |
+| `make` | the main job: builds the decoder and the array layout, and runs the whole circuit in transient at typical, printing the stack current at codes 0, 1, 8, 31, 32 and 63 of both ranges |
+| `make test` | the tests: the project's own unit tests, then `signoff run` on `signoff/unit_array.toml` and `signoff/stack_bias.toml`, then `signoff/pending` |
+| `make layout` | draws the unit array into `build/layout/unit_array.gds` |
+| `make picture` | remakes `doc/unit_array.png` from the GDS |
 | `make blocks BENCH=name CORNER=tt` | runs one block testbench of `benches/blocks/` |
-| `make stability-density` | runs both loops at every code and corner at 6 and 40 points a decade, a one-off check outside CI |
+| `make crossings` | runs each block's shortest testbench and the function, stack and settling testbenches at the crossings, and writes `doc/crossings.md` (outside CI) |
+| `make stability-density` | runs both loops at every code and corner at 6 and 40 points a decade (outside CI) |
+| `make inl-cause CORNER=ss_cold SAMPLE=14` | prints one mismatch sample's stack current against 64 times the replica current, code by code (outside CI) |
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice, Yosys,
-GNU make and Python 3, and the sky130A kit under `$PDK_ROOT`. `signoff run` ends with one line:
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list in `signoff/pending`, which holds every row not met yet and every part not built
-yet; CI prints it.
+Magic, Netgen, KLayout, GNU make and Python 3, and the sky130A kit under `$PDK_ROOT`. `signoff
+run` ends with one line: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list in `signoff/pending`, which holds every row not met yet and
+every part not built yet; CI prints it.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, its cases and the runs that cover them.
+- `doc/design_review.rst`: the review of the plan, the cases met since, and the runs that cover them.
+- `doc/unit_array.md`: the drawn array, its placement map and its sign-off figures.
+- `doc/crossings.md`: every block's result at the crossings.
 - `doc/notes/`: each design failure met so far, with its cause and fix.

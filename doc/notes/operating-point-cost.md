@@ -147,9 +147,12 @@ of 0.22 ms, and at ss_cold dynamic gmin stepping fails and true gmin stepping ta
 2,700 iterations a point. In the CI run of commit 88daed5 the stability testbench took 790 s at
 ss_cold (307 s at tt, 261 s at ff_hot), over the 10 minutes that one ngspice run may take.
 One-off runs of four operating points (ss_cold, high range, code 40, scratch copies of that
-run's deck) showed the failure gone once the range mirror's VDDA devices ran from 1.8 V, and a
-pfet_01v8_lvt cascode-bias mirror cured it in the circuit, but it also cut the keep-alive current
-by a factor of four and left the replica loop at code 0 with 4 degrees of margin, so it was not
+run's deck) showed the failure gone once the range mirror's VDDA devices ran from 1.8 V. There
+the cascode-bias diode xpmd needs 1.39 V of VSG at 1 uA, which leaves xarm 0.23 V and puts it in
+triode. With xpmd, xpmo and the keep-alive device as pfet_01v8_lvt one operating point converged
+in 1,676 iterations, but the whole stability run at ss_cold still failed dynamic gmin stepping at
+444 of 512 points, took 12 points from the transient fallback, and left the replica loop at code 0
+with 4 degrees of margin, because the keep-alive current fell by a factor of four. It was not
 kept. `option noopiter` and other gmin step counts saved under 5%.
 
 The stability testbench is therefore a command (`benches/stability.sh`) that runs the two ranges
