@@ -68,9 +68,10 @@ unit array and `SIGNOFF OPEN` for the whole DAC: everything that failed is on th
 | CI run of ebc62ba, clean clone, empty HOME | Wall time | CPU time |
 |---|---|---|
 | 8 cores | 14.2 min | 93.8 min |
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | CORES2_WALL | CORES2_CPU |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | 47.9 min | 91.1 min |
 
-The longest single ngspice run was 7.2 min, one range of the stability testbench at ss_cold. The
+The two runs gave the same figures to every digit. The longest single ngspice run was 7.2 min
+(8 cores), one range of the stability testbench at ss_cold. The
 block testbenches at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 ## Ports
