@@ -90,7 +90,7 @@ of the thermometer groups and binary units that the code turns on. It prints the
 against the end-point LSB as `dnl_lsb`.
 
 The code outputs are held at the voltage of node OUT, the range mirror input, at code 32 in an
-operating point of the whole circuit (schematic, `signoff sim` of a one-off deck on this branch).
+operating point of the whole circuit (schematic, `signoff sim` of a one-off deck at commit 57fec20).
 AB and AR are held at their own voltages from the same runs. The deck tells the corner by its
 supply.
 
@@ -107,7 +107,7 @@ leaves the DNL unchanged to first order.
 ## Results
 
 The figures below come from the extracted layout, from `signoff run signoff/unit_array.toml -j 2`
-on this branch. The DNL rows give the worst of 30 fixed-seed mismatch samples.
+at commit 57fec20. The DNL rows give the worst of 30 fixed-seed mismatch samples.
 
 | Check | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
@@ -127,7 +127,7 @@ In `signoff/stack_bias.toml` the array has its `layout` key, so every whole-circ
 simulates the extracted array once `make layout` has written the GDS. The linearity testbench
 reads the array margins from a unit copied into its deck, because extraction renumbers the drawn
 devices. We ran three testbenches at tt on nominal devices, each with and without `--schematic`
-(`signoff sim signoff/stack_bias.toml BENCH --corner tt --samples 0`, this branch). Times are
+(`signoff sim signoff/stack_bias.toml BENCH --corner tt --samples 0`, commit 57fec20). Times are
 the wall time of the one ngspice run.
 
 | Testbench | Extracted array | Schematic array | Time, extracted | Time, schematic |

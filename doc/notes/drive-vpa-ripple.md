@@ -10,7 +10,7 @@ RF periods (1.1 to 1.2 us) with its average before the tone.
 
 ## What rectified the ripple
 
-We ran a copy of the deck with every node saved, at a 20 ps step, on this branch before the fix
+We ran a copy of the deck with every node saved, at a 20 ps step, before the fix of commit 01106a0
 (schematic):
 
 - At tt, G fell by 37 mV and VG1 by 28 mV, still falling at 1 us. G carried 0.39 V peak to peak
@@ -35,7 +35,7 @@ overshoot in a VPA ramp by up to 14 mV, and the VPA rejection at 1 MHz by 0.3 to
 |---|---|---|---|
 | Shift of VG1 (mV) | 0.24 | 1.52 | 0.58 |
 
-These are from `signoff sim signoff/stack_bias.toml drive` on this branch (schematic). The three
+These are from `signoff sim signoff/stack_bias.toml drive` at commit 01106a0 (schematic). The three
 corners take 7.2 CPU-minutes together, about 2.4 minutes each.
 
 ## Step size

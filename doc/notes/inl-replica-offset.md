@@ -12,7 +12,7 @@ staircase and prints, code by code, the stack current, 64 times the replica's dr
 ratio, VG1, G and the INL of both transfers. A run is one sample and sample N takes seed N, so the
 target runs samples 1 to 14 and prints the last. The seeds draw differently once the netlist
 changes. To read the very sample of that CI run we ran the record on the netlist of 0207605 (the
-design of this branch before any repair, with the stack as 64 separate instances a FET). It gave
+design of commit 7a622c9 before any repair, with the stack as 64 separate instances a FET). It gave
 1.229 and 1.617 LSB, as in CI.
 
 ## What it shows
@@ -41,7 +41,7 @@ one-unit replica.
 
 A replica of N units (MR, MC and the floor's sense units alike) divides its offset by the square
 root of N, but it must carry N times the replica current, 252 uA at high-range full scale. The
-figures below scale the measured offset and the bias current of this branch (0.464 mA at tt,
+figures below scale the measured offset and the bias current of commit 7a622c9 (0.464 mA at tt,
 supply current testbench) by that arithmetic. They were not simulated.
 
 | Replica | Offset sigma (mV) | Bias current at tt (mA) |

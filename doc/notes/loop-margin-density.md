@@ -11,7 +11,7 @@ The deck `benches/stability_density.sp` runs the same probes as the stability te
 densities, and `benches/measure.py stability_density` compares them. It is not part of CI and took
 about 330 CPU seconds a corner.
 
-Results (schematic, this branch). The worst code is the one that CI's 6 points a decade find.
+Results (schematic, commit 75af58e). The worst code is the one that CI's 6 points a decade find.
 
 | Corner | Loop | Worst code | Margin, 6 a decade (deg) | Same code, 40 a decade (deg) | Change (deg) | Largest change, any code (deg) |
 |---|---|---|---|---|---|---|

@@ -8,7 +8,7 @@ runs in transient, where Newton converges in about three iterations a time step.
 
 ## Cost of each testbench
 
-CPU seconds of one ngspice run on one thread, schematic, this branch, each stacked FET one kit
+CPU seconds of one ngspice run on one thread, schematic, commit 75af58e, each stacked FET one kit
 device with m=64. Every bench but the stability one was run as
 `signoff sim signoff/stack_bias.toml BENCH --corner C --samples 0 -j 1` and timed with
 `/usr/bin/time`. The stability runs are from
@@ -50,7 +50,7 @@ yet.
 
 We cut the circuit apart in scratch decks outside the repository, built from the decks that
 signoff writes (`run.sp` of a `signoff sim` run, control section replaced) and run with signoff's
-`.spiceinit`. Every case below is at tt, schematic, this branch, unless stated.
+`.spiceinit`. Every case below is at tt, schematic, commit 75af58e, unless stated.
 
 - The earlier smallest case, one nfet_01v8 under a cascode with 2 MOhm to VPA, converges by direct
   Newton in 4 to 41 iterations for gate voltages from 0.2 to 0.65 V. It is not the cause.
@@ -106,7 +106,7 @@ testbench):
 | ff_hot | 651 pA | 1.5 pA |
 
 Start-up takes 6.70 us at tt (6.68 us before), 8.86 us at ss_cold and 4.95 us at ff_hot (startup
-testbench, this branch). The hold does not make direct Newton converge, since the
+testbench, commit 75af58e). The hold does not make direct Newton converge, since the
 cascoded sources still fail it, but it removes the one node whose voltage depended on the path.
 
 ## DC sweeps

@@ -18,4 +18,4 @@ with gear integration. The rig's feed is unchanged. The worst case at ff_hot is 
 itself, 1.9799997 V (printed as 1.98), with the same value at reltol of 1e-5. At tt and ss_cold
 the worst is a floating node between two off PMOS of an `or2_0` cell, which the gates couple
 1.0 mV and 0.5 mV above VDDA during the ramp (1.80105 V and 1.62109 V). The peak stack current
-did not move (16.739 mA at ff_hot). All figures are from the schematic, this branch.
+did not move (16.739 mA at ff_hot). All figures are from the schematic, commit dd39c65.

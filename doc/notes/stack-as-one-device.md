@@ -5,7 +5,7 @@ in place of 64 separate instances of the replica's unit. The kit divides the dev
 mismatch by the square root of mult, which is the spread of 64 units summed, and takes the corner
 shift of one unit's width, as in the replica. The nominal figures of the linearity testbench are
 the same to five digits, and one run takes 16 CPU seconds at tt against 28 s with 64 instances
-(this branch, the runs below).
+(commit 75af58e, the runs below).
 
 We checked the mismatch rows on both stacks with the same seeds:
 
@@ -13,7 +13,7 @@ We checked the mismatch rows on both stacks with the same seeds:
 
 once in the worktree and once in a scratch copy of it, outside the repository, with the
 64-instance file of fa4f8d5 copied over `benches/pa_stack.spice`. Everything else was the same
-(this branch, schematic).
+(commit 75af58e, schematic).
 
 | Row | One device, m=64 | 64 instances | Limit |
 |---|---|---|---|

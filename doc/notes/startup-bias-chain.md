@@ -1,7 +1,7 @@
 # Start-up set by the bias chain
 
 The start-up testbench took 8.83 us at ss_cold (VPA first, high range code 63) in the CI run of
-0207605 (schematic, limit 10 us). We read the waveforms of that case on this branch before any
+0207605 (schematic, limit 10 us). We read the waveforms of that case on the parent of commit d95e1eb, before any
 change (`signoff sim` of the start-up deck with every node saved, ss_cold). VDDA is up at 8 us,
 and the stack waits on a chain of slow nodes:
 
@@ -46,5 +46,5 @@ A guard cascode on VDDA cost 0.5 dB in the high range at ff_hot. Neither was kep
 | Bias current (mA) | tt | 0.447 | 0.464 |
 
 "Before" is the CI run of 0207605 and "after" is `signoff sim signoff/stack_bias.toml startup
-ripple settling supply_current` on this branch, all from the schematic. The worst start-up case
+ripple settling supply_current` at commit d95e1eb, all from the schematic. The worst start-up case
 is now the high range (7.48 us), with the low range at 7.17 us.

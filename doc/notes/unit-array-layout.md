@@ -1,7 +1,7 @@
 # Unit array layout: failures met
 
 Each was seen while drawing the unit array or putting its extraction back into the whole
-circuit, on this branch.
+circuit, at commit 4394b45.
 
 - The first draw failed DRC in three places. Two abutted MIM columns put one column's top plate
   0.395 um from the other column's bottom-plate strip in metal 4, under the 0.4 um spacing of
