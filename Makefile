@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack logic flow clean
 
 # MAIN JOB
 all: build
@@ -71,6 +71,14 @@ signoff: build
 pending:
 	@echo "signoff/pending, the rows and parts not met or not built yet:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# DECODER TESTBENCHES AND FLOW
+# Both write into build/logic and build/flow; signoff runs the same scripts in its own folders.
+logic:
+	bash benches/logic/run.sh
+
+flow:
+	bash flow/run.sh
 
 # BLOCK TESTBENCHES
 blocks: build
