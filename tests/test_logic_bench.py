@@ -77,7 +77,7 @@ class LogicBench(unittest.TestCase):
         self.assertNotIn("failures", result.stdout)
 
     def test_fatal_stop_fails(self):
-        self.edit("benches/logic/logic_reset.sv", "        sample();\n\n", '        $fatal(1, "stop");\n')
+        self.edit("benches/logic/logic_reset.sv", '        $display("samples', '        $fatal(1, "stop");\n        $display("samples')
         result = self.run_bench()
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("unknown_outputs", result.stdout)

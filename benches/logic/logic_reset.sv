@@ -72,41 +72,73 @@ module logic_reset;
         end
     end
 
-    // SUPPLIES FROM ZERO
-    // VPA comes first, as in the harsher of the two supply orders, and IREF follows VDDA.
-    initial begin
-        vss = 0.0;
-        vdda = 0.0;
-        vpa = 0.0;
-        iref = 0.0;
+    // POWER-UP
+    // The supplies rise from zero one after the other, IREF with VDDA, while the pins are unknown.
+    task automatic ramp_vpa(input real from_value, input real to_value);
+        for (real elapsed = 0.0; elapsed < RAMP_NS; elapsed += RAMP_STEP_NS) begin
+            vpa = from_value + (to_value - from_value) * elapsed / RAMP_NS;
+            #(RAMP_STEP_NS);
+        end
+        vpa = to_value;
+    endtask
+
+    task automatic ramp_vdda(input real from_value, input real to_value);
+        for (real elapsed = 0.0; elapsed < RAMP_NS; elapsed += RAMP_STEP_NS) begin
+            vdda = from_value + (to_value - from_value) * elapsed / RAMP_NS;
+            iref = IREF_NOMINAL_A * vdda / VDDA_V;
+            #(RAMP_STEP_NS);
+        end
+        vdda = to_value;
+        iref = IREF_NOMINAL_A * vdda / VDDA_V;
+    endtask
+
+    task automatic power_up(input logic vpa_first, input logic [5:0] first_code, input logic first_range);
+        known = 1'b0;
         code = 'x;
         range_select = 1'bx;
-
-        for (real elapsed = 0.0; elapsed < RAMP_NS; elapsed += RAMP_STEP_NS) begin
-            vpa = VPA_V * elapsed / RAMP_NS;
-            #(RAMP_STEP_NS);
+        if (vpa_first) begin
+            ramp_vpa(0.0, VPA_V);
+            ramp_vdda(0.0, VDDA_V);
+        end else begin
+            ramp_vdda(0.0, VDDA_V);
+            ramp_vpa(0.0, VPA_V);
         end
-        vpa = VPA_V;
-        for (real elapsed = 0.0; elapsed < RAMP_NS; elapsed += RAMP_STEP_NS) begin
-            vdda = VDDA_V * elapsed / RAMP_NS;
-            iref = IREF_NOMINAL_A * elapsed / RAMP_NS;
-            #(RAMP_STEP_NS);
-        end
-        vdda = VDDA_V;
-        iref = IREF_NOMINAL_A;
 
         // PINS DRIVEN
-        code = 6'd37;
-        range_select = 1'b1;
+        code = first_code;
+        range_select = first_range;
         known = 1'b1;
         #(HOLD_NS);
-
         for (integer value = 0; value < 64; value += 9) begin
             code = value[5:0];
             range_select = value[0];
             #(10.0 * TAU_NS);
         end
         sample();
+    endtask
+
+    // The pins go unknown before the supplies fall, so the power-down itself is not judged.
+    task automatic power_down;
+        known = 1'b0;
+        code = 'x;
+        range_select = 1'bx;
+        fork
+            ramp_vpa(VPA_V, 0.0);
+            ramp_vdda(VDDA_V, 0.0);
+        join
+        #(HOLD_NS);
+    endtask
+
+    // BOTH SUPPLY ORDERS
+    initial begin
+        vss = 0.0;
+        vdda = 0.0;
+        vpa = 0.0;
+        iref = 0.0;
+
+        power_up(1'b1, 6'd37, 1'b1);
+        power_down();
+        power_up(1'b0, 6'd26, 1'b0);
 
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", $countones(therm_bad) + $countones(real_bad));
