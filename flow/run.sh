@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# Runs the stock OpenROAD flow on the decoder, then times the routed design one corner at a time.
 set -euo pipefail
 
+: "${FLOW_HOME:?flow: FLOW_HOME must name the OpenROAD flow scripts}"
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 orfs="$work/orfs"

@@ -1,4 +1,3 @@
-# Run as: sta -no_init -no_splash -exit flow/slack.tcl, with LIBERTY, NETLIST, SPEF and SDC set.
 read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)
 link_design thermo_decoder

@@ -1,4 +1,3 @@
-// Self-checking testbench of the thermometer decoder inside the stack bias model.
 `timescale 1ns/1ps
 
 module logic_bench;

@@ -1,4 +1,3 @@
-// Power-up test of the thermometer decoder inside the stack bias model: no output may be unknown once the pins are driven.
 `timescale 1ns/1ps
 
 module logic_reset;

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the decoder's self-checking testbench and its power-up test in Icarus.
 set -euo pipefail
 
 root=$(pwd)
