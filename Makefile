@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause datasheet stack clean
 
 # MAIN JOB
 all: build
@@ -96,6 +96,26 @@ stability-density: build
 inl-cause: build
 	$(SIGNOFF) sim $(RECORDS) inl_cause --corner $(CORNER) --samples $(SAMPLE) -j 2
 	@grep -A64 '^range' build/signoff/records.sim.inl_cause/spec/inl_cause/$(CORNER)_sample_$(SAMPLE)/run.log
+
+# DATASHEET
+# Not in CI: the nominal runs behind the plots, one at a time on two cores, then the plots and the
+# results table. MISMATCH_RUN and TABLE_RUNS take stamped folders of a whole sign-off run instead.
+DATASHEET := doc/datasheet.md
+DATASHEET_BENCHES := linearity settling ripple
+DATASHEET_TOOLS := $(PYTHON) scripts/datasheet
+MISMATCH_RUN ?=
+TABLE_RUNS ?= $(foreach bench,$(DATASHEET_BENCHES),build/signoff/ds_$(bench))
+
+datasheet: build
+	for bench in $(DATASHEET_BENCHES); do \
+	  command="$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 -j 2 --out build/signoff/ds_$$bench"; \
+	  $$command || exit 1; \
+	  $(DATASHEET_TOOLS)/datasheet_runs.py stamp build/signoff/ds_$$bench $$command || exit 1; \
+	done
+	$(DATASHEET_TOOLS)/datasheet_plots.py --linearity build/signoff/ds_linearity --settling build/signoff/ds_settling \
+	  --ripple build/signoff/ds_ripple $(if $(MISMATCH_RUN),--mismatch $(MISMATCH_RUN)) --out doc/plots --datasheet $(DATASHEET)
+	$(DATASHEET_TOOLS)/datasheet_table.py --config $(CONFIG) --config $(ARRAY_CONFIG) \
+	  $(addprefix --run ,$(TABLE_RUNS)) --datasheet $(DATASHEET)
 
 clean:
 	rm -rf build

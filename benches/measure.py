@@ -106,8 +106,8 @@ def code_error_pct(rows):
     return worst
 
 
-def linearity(currents):
-    """DNL and INL in LSB against the end-point line of codes 0 to 63."""
+def transfer_errors(currents):
+    """DNL of codes 1 to 63 and INL of codes 0 to 63, in LSB against the end-point line."""
     if len(currents) != CODES + 1:
         raise MeasureError(f"{len(currents)} codes, expected {CODES + 1}")
     lsb = (currents[-1] - currents[0]) / CODES
@@ -115,6 +115,12 @@ def linearity(currents):
         raise MeasureError("full scale is not above code 0")
     dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, CODES + 1)]
     inl = [(currents[code] - currents[0]) / lsb - code for code in range(CODES + 1)]
+    return dnl, inl
+
+
+def linearity(currents):
+    """Largest |DNL| and |INL| in LSB against the end-point line of codes 0 to 63."""
+    dnl, inl = transfer_errors(currents)
     return max(abs(value) for value in dnl), max(abs(value) for value in inl)
 
 
