@@ -100,6 +100,48 @@ row is defined at tt alone (the bias current at typical, the decoder bench and f
 process corner).
 
 <!-- BEGIN results -->
+Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the runs listed below it.
+
+| Row | Unit | Limit | tt | ss_cold | ff_hot | Devices | View |
+|---|---|---|---|---|---|---|---|
+| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | not run | not a row corner | not a row corner |  |  |
+| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | not run | not run | not run |  |  |
+| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
+| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
+| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
+| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
+| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0981 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.315 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | not run | not run | not run |  |  |
+| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | not run | not run | not run |  |  |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.692 (C) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.716 (C) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | not run | not run | not run |  |  |
+| Buffer phase margin, least over every code in both ranges | deg | at least 55 | not run | not run | not run |  |  |
+| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | not run | not run | not run |  |  |
+| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | not run | not run | not run |  |  |
+| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4378 (B) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | not run | not a row corner | not a row corner |  |  |
+| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | not run | not run | not run |  |  |
+| Self-checking bench of the thermometer decoder, mismatched outputs |  | at most 0 | not run | not a row corner | not a row corner |  |  |
+| Unknown outputs of the decoder from power-up in Icarus |  | at most 0 | not run | not a row corner | not a row corner |  |  |
+| Routing, DRC and antenna violations after the kit's stock flow |  | at most 0 | not run | not a row corner | not a row corner |  |  |
+| Worst slack at the slow corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
+| Worst slack at the fast corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
+| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | not run | not run | not run |  |  |
+| Shift of the averaged input gate voltage under a 2.4 GHz tone of 0 dBm available at the RF input, high range full scale | mV | at most 5 | not run | not run | not run |  |  |
+| Highest voltage between two terminals of any 1.8 V device: VPA first with 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | not run | not run | not run |  |  |
+| Peak stack current in the same power-up cases | mA | at most 20 | not run | not run | not run |  |  |
+| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.3 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 744.86 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
+| \|DNL\| of the array's own code currents (thermometer groups and binary units summed by code), extracted layout with mismatch, outputs held at the range mirror's input voltage | LSB | at most 0.5 | not run | not run | not run |  |  |
+
+Runs:
+
+- (A) `signoff sim signoff/stack_bias.toml linearity --corner tt --samples 0 -j 2 --out build/signoff/ds_linearity`, commit 5dc2ed6: linearity at tt nominal.
+- (B) `signoff sim signoff/stack_bias.toml settling --corner tt --samples 0 -j 2 --out build/signoff/ds_settling`, commit 5dc2ed6: settling at tt nominal.
+- (C) `signoff sim signoff/stack_bias.toml ripple --corner tt --samples 0 -j 2 --out build/signoff/ds_ripple`, commit 5dc2ed6: ripple at tt nominal.
 <!-- END results -->
 
 ## Figures
@@ -107,6 +149,25 @@ process corner).
 The figures below are taken at tt on nominal devices unless the caption says otherwise.
 
 <!-- BEGIN figures -->
+Plotted by `scripts/datasheet/datasheet_plots.py` (`make datasheet`), each from the run in its caption.
+
+![Stack current against code in both ranges](plots/transfer.png)
+
+*Stack current against code in both ranges. Run: linearity, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+
+![DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range)](plots/linearity_nominal.png)
+
+*DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range). Run: linearity, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+
+![Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted)](plots/settling.png)
+
+*Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted). Run: settling, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+
+![VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed](plots/ripple.png)
+
+*VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed. Run: ripple, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+
+DNL and INL of the worst mismatch sample: not plotted yet. It needs the linearity samples of a whole sign-off run (`make datasheet MISMATCH_RUN=build/signoff/stack_bias`).
 <!-- END figures -->
 
 ### Drawn unit array
