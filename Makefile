@@ -108,9 +108,10 @@ TABLE_RUNS ?= $(foreach bench,$(DATASHEET_BENCHES),build/signoff/ds_$(bench))
 
 datasheet: build
 	for bench in $(DATASHEET_BENCHES); do \
+	  commit=$$(git rev-parse --short HEAD) || exit 1; \
 	  command="$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 -j 2 --out build/signoff/ds_$$bench"; \
 	  $$command || exit 1; \
-	  $(DATASHEET_TOOLS)/datasheet_runs.py stamp build/signoff/ds_$$bench $$command || exit 1; \
+	  $(DATASHEET_TOOLS)/datasheet_runs.py stamp build/signoff/ds_$$bench --commit $$commit $$command || exit 1; \
 	done
 	$(DATASHEET_TOOLS)/datasheet_plots.py --linearity build/signoff/ds_linearity --settling build/signoff/ds_settling \
 	  --ripple build/signoff/ds_ripple $(if $(MISMATCH_RUN),--mismatch $(MISMATCH_RUN)) --out doc/plots --datasheet $(DATASHEET)

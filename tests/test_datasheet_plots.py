@@ -175,6 +175,7 @@ class Runs(Folder):
         self.assertEqual(run.view("linearity"), "schematic, unit_array extracted")
         self.assertEqual(run.view("linearity", "layout"), "extracted layout")
         self.assertEqual(run.view("model"), "model")
+        self.assertEqual(run.view("logic"), "RTL")
         self.assertEqual(run.commit_words(), "commit abc1234 with uncommitted changes")
         with self.assertRaises(DatasheetError):
             run.samples("linearity", "tt")

@@ -42,6 +42,12 @@ class Table(unittest.TestCase):
         self.assertEqual(datasheet_table.margin(by_name["window"], 35), 5)
         self.assertEqual(datasheet_table.margin(by_name["margin"], 40), -10)
 
+    def test_value_near_a_bound_keeps_its_digits(self):
+        row = {"name": "v", "max": 1.98}
+        self.assertEqual(datasheet_table.number(1.9799997, row), "1.9799997")
+        self.assertEqual(datasheet_table.number(1.98, row), "1.98")
+        self.assertEqual(datasheet_table.number(1.7654321, row), "1.7654")
+
     def test_worst_sample_in_either_order(self):
         samples = [("dnl", "0.31", "0.12"), ("margin", "61", "140")]
         for reverse in (False, True):
@@ -79,6 +85,15 @@ class Table(unittest.TestCase):
         self.assertEqual(legend[1], "- (B) `signoff sim two`, commit abc1234: ripple at ff_hot nominal.")
         self.assertIn("linearity at tt 2 samples", legend[0])
         self.assertEqual(datasheet_runs.Run(first.folder).describe("linearity"), "linearity at tt 2 samples")
+
+    def test_value_outside_the_row_corners_is_left_out(self):
+        run = self.run_folder("a", "current,tt,0.46,mA,schematic\ncurrent,ss_cold,0.41,mA,schematic\n",
+                              ("supply/tt", "supply/ss_cold"))
+        outside = []
+        entries = datasheet_table.collect(self.rows, [run], outside)
+        self.assertEqual(entries[("current", "tt")].value, 0.46)
+        self.assertNotIn(("current", "ss_cold"), entries)
+        self.assertEqual(outside, ["current at ss_cold"])
 
     def test_same_row_and_corner_twice_fails(self):
         first = self.run_folder("a", "current,tt,0.46,mA,schematic\n")

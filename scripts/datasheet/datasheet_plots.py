@@ -258,8 +258,8 @@ def figures(args):
 
 def caption_lines(captions, relative):
     lines = ["Plotted by `scripts/datasheet/datasheet_plots.py` (`make datasheet`), each from the run in its caption.", ""]
-    for name, words, source in captions:
-        lines += [f"![{words}]({relative}/{name}.png)", "", f"*{words}. Run: {source}.*", ""]
+    for number, (name, words, source) in enumerate(captions, 1):
+        lines += [f"![Figure {number}]({relative}/{name}.png)", "", f"*Figure {number}. {words}. Run: {source}.*", ""]
     made = {name for name, _, _ in captions}
     for name, words in NOT_GIVEN.items():
         if name not in made:

@@ -5,6 +5,8 @@ import subprocess
 import sys
 
 STAMP = "datasheet_run.txt"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+OWN_VIEWS = {"model": "model", "logic": "RTL", "flow": "routed decoder"}  # benches whose figure is not a SPICE result
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ")
 
@@ -15,11 +17,11 @@ class DatasheetError(Exception):
 
 # COMMITS
 
-def git(*args):
+def git(*args, strip=True):
     result = subprocess.run(["git", *args], capture_output=True, text=True)
     if result.returncode != 0:
         raise DatasheetError(f"git {' '.join(args)}: {result.stderr.strip() or 'failed'}")
-    return result.stdout.strip()
+    return result.stdout.strip() if strip else result.stdout
 
 
 def checked_commit(commit=None):
@@ -29,8 +31,13 @@ def checked_commit(commit=None):
     return name
 
 
+# Changes here never reach a simulation, so they leave a run's commit standing.
+OUTSIDE_RUNS = ("doc/", "tests/", "scripts/datasheet/")
+
+
 def tree_is_clean():
-    return git("status", "--porcelain", "--untracked-files=no") == ""
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no", strip=False).splitlines()]
+    return all(path.startswith(OUTSIDE_RUNS) for path in changed)
 
 
 def stamp(folder, command, commit=None):
@@ -38,7 +45,10 @@ def stamp(folder, command, commit=None):
     if not os.path.isdir(os.path.join(folder, "spec")):
         raise DatasheetError(f"{folder}: no spec folder, so no finished run")
     name = checked_commit(commit)
-    state = "given" if commit else "clean" if tree_is_clean() else "modified"
+    if name != checked_commit():
+        state = "given"
+    else:
+        state = "clean" if tree_is_clean() else "modified"
     with open(os.path.join(folder, STAMP), "w") as handle:
         handle.write(f"commit {name}\ntree {state}\ncommand {command}\n")
     return name
@@ -131,8 +141,8 @@ class Run:
 
     def view(self, bench, netlist="schematic"):
         """Which netlist a bench simulated: the model, an extracted layout or the schematic."""
-        if bench == "model":
-            return "model"
+        if bench in OWN_VIEWS:
+            return OWN_VIEWS[bench]
         if netlist == "layout":
             return "extracted layout"
         cells = sorted(self.extracted.get(bench, ()))
@@ -142,7 +152,9 @@ class Run:
 
     def describe(self, bench):
         parts = []
-        for corner, found in self.points[bench].items():
+        order = sorted(self.points[bench], key=lambda corner: (CORNERS + (corner,)).index(corner))
+        for corner in order:
+            found = self.points[bench][corner]
             count = sum(sample is not None for sample in found)
             kinds = ["nominal"] * (None in found) + [f"{count} samples"] * bool(count)
             parts.append(f"{corner} {' and '.join(kinds)}")

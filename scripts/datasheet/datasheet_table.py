@@ -10,9 +10,8 @@ import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from datasheet_runs import DatasheetError, Run, fill_section  # noqa: E402
+from datasheet_runs import CORNERS, DatasheetError, Run, fill_section  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLED = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 STATISTIC = re.compile(r"^(?P<corner>\w+), (?P<statistic>[\w/]+) of (?P<count>\d+) samples$")
 
@@ -118,9 +117,14 @@ class Entry:
         self.value, self.run, self.netlist, self.note = value, run, netlist, note
 
 
-def collect(rows, runs):
-    """{(row, corner): Entry}, the worst sample where a row has samples."""
+def collect(rows, runs, outside=None):
+    """{(row, corner): Entry}, the worst sample where a row has samples.
+
+    A value at a corner that the row does not name (a run with --corner) is left out and listed
+    in `outside`.
+    """
     by_name = {row["name"]: row for row in rows}
+    outside = [] if outside is None else outside
     entries = {}
     for run in runs:
         grouped = {}
@@ -133,6 +137,9 @@ def collect(rows, runs):
             if (name, corner) in entries:
                 raise DatasheetError(f"row {name} at {corner} is in {entries[(name, corner)].run.folder} and {run.folder}")
             row = by_name[name]
+            if "corners" in row and corner not in row["corners"]:
+                outside.append(f"{name} at {corner}")
+                continue
             samples = [item for item in found if item[1] is not None]
             if samples:
                 if len(samples) != len(found):
@@ -150,8 +157,13 @@ def collect(rows, runs):
 
 # TABLE
 
-def number(value):
-    return f"{value:.5g}"
+def number(value, row):
+    """Five digits, or more where five would round onto a bound."""
+    text = f"{value:.5g}"
+    bounds = [row[key] for key in ("min", "max") if key in row]
+    if float(text) in bounds and value not in bounds:
+        text = f"{value:.9g}"
+    return text
 
 
 def table(rows, runs, entries, corners=CORNERS):
@@ -174,7 +186,7 @@ def table(rows, runs, entries, corners=CORNERS):
                     cells.append("not run")
                     missing.append(f"{row['name']} at {corner}")
                 continue
-            cells.append(f"{number(entry.value)} ({letters[entry.run.folder]})")
+            cells.append(f"{number(entry.value, row)} ({letters[entry.run.folder]})")
             bench = row["figure"].split(".")[0]
             for items, item in ((notes, re.sub(r" \(sample \d+\)", "", entry.note)), (views, entry.run.view(bench, entry.netlist))):
                 if item not in items:
@@ -208,7 +220,8 @@ def main(argv):
     try:
         rows = all_rows(args.config)
         runs = [Run(folder) for folder in args.run]
-        entries = collect(rows, runs)
+        outside = []
+        entries = collect(rows, runs, outside)
         lines, legend, missing = table(rows, runs, entries)
         worst = sample_words(rows, entries)
         text = ["Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the runs listed below it.", ""]
@@ -219,6 +232,8 @@ def main(argv):
     except DatasheetError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
+    if outside:
+        print(f"datasheet_table: left out, outside their rows' corners: {', '.join(outside)}")
     print(f"datasheet_table: {len(rows)} rows from {len(runs)} runs, {len(missing)} row corners not run")
     return 0
 

@@ -88,16 +88,16 @@ linearity run of the results below at tt).
 
 ## Results
 
-Each row of the sign-off configurations (`signoff/stack_bias.toml` with its locked limits, and
-`signoff/unit_array.toml`) is given at tt, ss_cold and ff_hot. A value's letter names the run it
-comes from, listed below the table. Mismatch rows give the worst of the run's fixed-seed samples,
-or the statistic that the row names. The view column says which netlist was simulated. In every
-whole-circuit testbench the unit array is its extracted layout and the other blocks are
-schematics with estimated wire loads. The array's own DNL row is judged on its extracted layout
-alone, and the model row compares the real-number model with the transistors. A cell reads "not
-run" where no run of the table covers that row at that corner, and "not a row corner" where the
-row is defined at tt alone (the bias current at typical, the decoder bench and flow, which have no
-process corner).
+Every row of the sign-off configurations (`signoff/stack_bias.toml` with its locked limits, and
+`signoff/unit_array.toml`) is given at tt, ss_cold and ff_hot. The letter after a value names
+its run in the list below the table. A mismatch row gives the worst of the run's fixed-seed
+samples, or the statistic that the row names.
+
+The view column says which netlist was simulated. In the whole-circuit testbenches the unit
+array is its extracted layout and every other block is a schematic with estimated wire loads.
+The array's own DNL row is judged on its extracted layout alone, and the model row compares the
+real-number model with the transistors. "Not run" marks a row and corner that no listed run
+covers, and "not a row corner" a row that is defined at tt alone.
 
 <!-- BEGIN results -->
 Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the runs listed below it.
@@ -180,18 +180,18 @@ sign-off figures are in the unit array layout note.*
 
 ### Model and decoder
 
-The real-number SystemVerilog model's stack current against the transistors, code by code in
-both ranges, belongs here with the run that made it, together with the decoder's self-checking
-bench, its reset test in Icarus and its OpenROAD flow figures. Their rows are in the results
-table above (model agreement, decoder bench, reset, flow violations and slack).
+Not plotted yet. The real-number SystemVerilog model's stack current against the transistors,
+code by code in both ranges, goes here with the run that made it, and so do the decoder's
+self-checking bench, its reset test in Icarus and its OpenROAD flow figures. Their rows are in
+the results table above (model agreement, decoder bench and reset, flow violations and slack).
 
 ## Not covered yet
 
-- The worst mismatch sample's DNL and INL are plotted only from a run that holds linearity
-  samples, which the datasheet runs do not make.
-- The model curve and the decoder's figures are not plotted.
-- The plots are taken at tt alone. Start-up, power-up, loop gain and RF isolation have rows in
-  the table but no plot.
+- The model curve and the decoder's figures are not plotted yet.
+- The plots are taken at tt alone. Start-up, power-up, loop gain, RF isolation and the drive
+  shift have rows in the table but no plot.
+- The worst mismatch sample is plotted only from a run that holds the linearity samples, which
+  `make datasheet` does not make on its own (see the figures above).
 
 ## Regenerating
 
