@@ -104,45 +104,61 @@ Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the ru
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Devices | View |
 |---|---|---|---|---|---|---|---|
-| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | not run | not a row corner | not a row corner |  |  |
-| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | not run | not run | not run |  |  |
+| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | 2.5365 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | 2.5365 (A) | 0.60925 (A) | 5.4985 (A) | nominal devices | schematic, unit_array extracted |
 | \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
 | \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
 | \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
 | \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
-| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0981 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
-| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.315 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
+| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0981 (B) | 4.0183 (B) | 4.2182 (B) | nominal devices | schematic, unit_array extracted |
+| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.315 (B) | 16.049 (B) | 16.729 (B) | nominal devices | schematic, unit_array extracted |
 | Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | not run | not run | not run |  |  |
 | Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | not run | not run | not run |  |  |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.692 (C) | not run | not run | nominal devices | schematic, unit_array extracted |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.716 (C) | not run | not run | nominal devices | schematic, unit_array extracted |
-| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | not run | not run | not run |  |  |
-| Buffer phase margin, least over every code in both ranges | deg | at least 55 | not run | not run | not run |  |  |
-| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | not run | not run | not run |  |  |
-| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | not run | not run | not run |  |  |
-| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4378 (B) | not run | not run | nominal devices | schematic, unit_array extracted |
-| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | not run | not a row corner | not a row corner |  |  |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.692 (C) | 53.523 (C) | 52.533 (C) | nominal devices | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.716 (C) | 49.897 (C) | 46.566 (C) | nominal devices | schematic, unit_array extracted |
+| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.4918 (D) | 13.823 (D) | 7.2367 (D) | nominal devices | schematic, unit_array extracted |
+| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 78.653 (G) | 84.381 (G) | 72.562 (G) | nominal devices | schematic, unit_array extracted |
+| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 70.933 (G) | 73.909 (G) | 68.213 (G) | nominal devices | schematic, unit_array extracted |
+| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.0978 (E) | 7.696 (E) | 4.891 (E) | nominal devices | schematic, unit_array extracted |
+| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4378 (F) | 2.8748 (F) | 2.0116 (F) | nominal devices | schematic, unit_array extracted |
+| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.46397 (K) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
 | Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | not run | not run | not run |  |  |
 | Self-checking bench of the thermometer decoder, mismatched outputs |  | at most 0 | not run | not a row corner | not a row corner |  |  |
 | Unknown outputs of the decoder from power-up in Icarus |  | at most 0 | not run | not a row corner | not a row corner |  |  |
 | Routing, DRC and antenna violations after the kit's stock flow |  | at most 0 | not run | not a row corner | not a row corner |  |  |
 | Worst slack at the slow corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
 | Worst slack at the fast corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
-| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | not run | not run | not run |  |  |
-| Shift of the averaged input gate voltage under a 2.4 GHz tone of 0 dBm available at the RF input, high range full scale | mV | at most 5 | not run | not run | not run |  |  |
-| Highest voltage between two terminals of any 1.8 V device: VPA first with 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | not run | not run | not run |  |  |
-| Peak stack current in the same power-up cases | mA | at most 20 | not run | not run | not run |  |  |
-| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.3 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
-| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 744.86 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
-| Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (A) | not run | not run | nominal devices | schematic, unit_array extracted |
+| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43032 (H) | 0.42325 (H) | 0.43756 (H) | nominal devices | schematic, unit_array extracted |
+| Shift of the averaged input gate voltage under a 2.4 GHz tone of 0 dBm available at the RF input, high range full scale | mV | at most 5 | 0.2379 (I) | 2.0899 (I) | 0.5609 (I) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of any 1.8 V device: VPA first with 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (J) | 1.6211 (J) | 1.98 (J) | nominal devices | schematic, unit_array extracted |
+| Peak stack current in the same power-up cases | mA | at most 20 | 16.329 (J) | 16.073 (J) | 16.737 (J) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.3 (B) | 1068.2 (B) | 261.13 (B) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 744.86 (B) | 297.86 (B) | 1210.6 (B) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (B) | 146.35 (B) | 163.42 (B) | nominal devices | schematic, unit_array extracted |
 | \|DNL\| of the array's own code currents (thermometer groups and binary units summed by code), extracted layout with mismatch, outputs held at the range mirror's input voltage | LSB | at most 0.5 | not run | not run | not run |  |  |
 
 Runs:
 
-- (A) `signoff sim signoff/stack_bias.toml linearity --corner tt --samples 0 -j 2 --out build/signoff/ds_linearity`, commit 5dc2ed6: linearity at tt nominal.
-- (B) `signoff sim signoff/stack_bias.toml settling --corner tt --samples 0 -j 2 --out build/signoff/ds_settling`, commit 5dc2ed6: settling at tt nominal.
-- (C) `signoff sim signoff/stack_bias.toml ripple --corner tt --samples 0 -j 2 --out build/signoff/ds_ripple`, commit 5dc2ed6: ripple at tt nominal.
+- (A) `signoff sim signoff/stack_bias.toml function --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_function_corners`, commit 3d8b8a6: function at tt nominal, ss_cold nominal, ff_hot nominal.
+- (B) `signoff sim signoff/stack_bias.toml linearity --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_linearity_corners`, commit 3d8b8a6: linearity at tt nominal, ss_cold nominal, ff_hot nominal.
+- (C) `signoff sim signoff/stack_bias.toml ripple --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_ripple_corners`, commit 3d8b8a6: ripple at tt nominal, ss_cold nominal, ff_hot nominal.
+- (D) `signoff sim signoff/stack_bias.toml stack --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_stack_corners`, commit 3d8b8a6: stack at tt nominal, ss_cold nominal, ff_hot nominal.
+- (E) `signoff sim signoff/stack_bias.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_startup_corners`, commit 3d8b8a6: startup at tt nominal, ss_cold nominal, ff_hot nominal.
+- (F) `signoff sim signoff/stack_bias.toml settling --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_settling_corners`, commit 3d8b8a6: settling at tt nominal, ss_cold nominal, ff_hot nominal.
+- (G) `signoff sim signoff/stack_bias.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/ds_stability_corners`, commit 3d8b8a6: stability at tt nominal, ss_cold nominal, ff_hot nominal.
+- (H) `signoff sim signoff/stack_bias.toml rf_isolation --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_rf_isolation_corners`, commit 3d8b8a6: rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal.
+- (I) `signoff sim signoff/stack_bias.toml drive --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_drive_corners`, commit 3d8b8a6: drive at tt nominal, ss_cold nominal, ff_hot nominal.
+- (J) `signoff sim signoff/stack_bias.toml powerup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_powerup_corners`, commit 3d8b8a6: powerup at tt nominal, ss_cold nominal, ff_hot nominal.
+- (K) `signoff sim signoff/stack_bias.toml supply_current --corner tt --samples 0 -j 2 --out build/signoff/ds_supply_current_corners`, commit 3d8b8a6: supply_current at tt nominal.
 <!-- END results -->
+
+Notes on the results:
+
+- The INL rows are stretch rows and gate nothing. A random gate-voltage offset between the
+  one-unit replica and the 64-unit input FET bends the transfer, and a larger replica would not
+  fit the bias-current row (design review, case 15).
+- The highest device voltage at power-up at ff_hot is the 1.98 V analog supply itself, which
+  the power-up testbench prints to six digits.
 
 ## Figures
 
@@ -151,21 +167,21 @@ The figures below are taken at tt on nominal devices unless the caption says oth
 <!-- BEGIN figures -->
 Plotted by `scripts/datasheet/datasheet_plots.py` (`make datasheet`), each from the run in its caption.
 
-![Stack current against code in both ranges](plots/transfer.png)
+![Figure 1](plots/transfer.png)
 
-*Stack current against code in both ranges. Run: linearity, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+*Figure 1. Stack current against code in both ranges. Run: linearity, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
 
-![DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range)](plots/linearity_nominal.png)
+![Figure 2](plots/linearity_nominal.png)
 
-*DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range). Run: linearity, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+*Figure 2. DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range). Run: linearity, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
 
-![Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted)](plots/settling.png)
+![Figure 3](plots/settling.png)
 
-*Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted). Run: settling, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+*Figure 3. Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted). Run: settling, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
 
-![VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed](plots/ripple.png)
+![Figure 4](plots/ripple.png)
 
-*VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed. Run: ripple, tt, nominal devices, commit 5dc2ed6, schematic, unit_array extracted.*
+*Figure 4. VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed. Run: ripple, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
 
 DNL and INL of the worst mismatch sample: not plotted yet. It needs the linearity samples of a whole sign-off run (`make datasheet MISMATCH_RUN=build/signoff/stack_bias`).
 <!-- END figures -->
