@@ -1,0 +1,225 @@
+# Stack bias DAC datasheet
+
+The stack bias DAC is a 6-bit bias DAC in SKY130 that sets the quiescent current of a three-FET
+stacked 2.4 GHz power amplifier, 0 to 4 mA or 0 to 16 mA, untrimmed, over corners and mismatch.
+A cascoded PMOS current-steering array on the 1.8 V analog supply (unary for CODE[5:3], binary
+below) makes a reference current. A range mirror scales it by 4 or 16 onto the PA supply, and a
+one-unit replica of the stack's input finger turns it into a gate voltage. A two-stage buffer
+copies that voltage through an RC low-pass and an isolation resistor onto the input gate VG1. A
+resistor ladder on the PA supply, with its foot on the buffer output, sets the two upper gates so
+that each stacked FET carries about a third of VPA. A guard holds the gates low until the
+reference current is alive, so the stack stays off while either supply or IREF is missing.
+
+```
+ IREF ─► unit_array ─► steer_switch x10 ─► range_mirror ─X─► replica ─G─► buffer ─VB─► gate_filter ─VF─► Riso ─► VG1
+ CODE[5:3] ─► thermo_decoder ─┘   CODE[2:0] ─┘   RANGE ─┘       │  ▲ floor, level shift    │
+                                     bias_mirrors ─► every bias  └─ MC gate on T2 ◄─ gate_ladder (foot on VB) ─► VG2, VG3
+                                     gate_guard: holds VB, VF and G low until IREF is alive
+ VDDA: unit_array, steer_switch, thermo_decoder, range_mirror input side, bias master, supply_decap
+ VPA:  range_mirror output side, bias sinks, replica, buffer (through its own RC), gate_filter, gate_ladder, gate_guard
+```
+
+The code and range pins are static. There is no clock pin, and the thermometer decoder is the
+only logic.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 1.62 to 1.98 V | current array, decoder, range mirror input side, bias master |
+| VPA | supply | 3.0 to 3.6 V | range mirror output side, replica, buffer, ladder and guard; the PA drain through its choke |
+| VSS | ground | 0 V | common ground, where the replica and stack sources meet |
+| IREF | input | about VDDA - 0.9 V | 10 uA drawn out of the reference diode |
+| CODE[5:0] | input | VDDA CMOS | static code, 0 to 63 |
+| RANGE | input | VDDA CMOS | 0 selects 0 to 4 mA, 1 selects 0 to 16 mA |
+| VG1 | output | 0 to 0.95 V | input gate, through the 36 kOhm and 9 pF low-pass and 20 kOhm Riso |
+| VG2, VG3 | output | VB + 5/12 and VB + 10/12 of (VPA - VB) | upper gates, each through 50 kOhm |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 1.62 | 1.8 | 1.98 | V |
+| VPA | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 85 | C |
+| IREF | | 10 | | uA |
+
+Every result is taken at three corners, which join the extremes of process, supply, temperature
+and passives:
+
+| Corner | Process | VDDA (V) | VPA (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 | 3.3 | 27 | typical |
+| ss_cold | ss | 1.62 | 3.0 | -40 | high |
+| ff_hot | ff | 1.98 | 3.6 | 85 | low |
+
+The testbenches drive the IP through real source impedances: each supply through 0.5 Ohm and
+1 nH, IREF from a current source with 10 MOhm and 1 pF, and the code and range pins from
+sky130_fd_sc_hd__buf_2 cells. The load is the three-FET stack, each FET 64 of the replica's unit
+(two fingers of 8 um by 0.15 um), with 2 pF gate capacitors on VG2 and VG3, an 8 nH choke of
+Q = 15 at 2.4 GHz, and 2 pF couplings to 50 Ohm at the RF input and output.
+
+## Transfer
+
+The stack current is
+
+    I_stack = 64 x 4 x R x N x IREF / 40
+
+with N the code (0 to 63) and R = 1 in the low range and 4 in the high range. The array unit is
+IREF/40 = 0.25 uA, the PMOS mirror gains 4 and the stack holds 64 replica units. One LSB is
+64 uA in the low range and 256 uA in the high range, and code 63 ideally gives 4.03 mA and
+16.13 mA. A keep-alive current into the range mirror input holds its diodes near conduction at
+code 0, where the stack carries about 0.3 LSB (19.4 uA low range, 77.0 uA high range, in the
+linearity run of the results below at tt).
+
+| Block | Devices | Job |
+|---|---|---|
+| unit_array | pfet_01v8_lvt, cap_mim_m3_1, res_high_po | 63 unit sources of 0.25 uA with cascodes, a 40-unit reference diode, bias units and dummies in common-centroid placement, drawn in Magic |
+| steer_switch | pfet_01v8_lvt, pfet_01v8, nfet_01v8 | steers one group to the range mirror or to ground, ten copies |
+| thermo_decoder | sky130_fd_sc_hd | 3-to-7 thermometer decoder of CODE[5:3], synthesised by Yosys |
+| range_mirror | nfet_01v8, g5v0d10v5 | NMOS 1:1 or 1:4 by RANGE, then a PMOS 1:4 mirror on VPA with a wide-swing cascode into X |
+| bias_mirrors | mixed | every cascode and tail bias, all taken from IREF |
+| replica | nfet_01v8, nfet_g5v0d10v5, cap_mim_m3_1 | replica MR and cascode MC, the level-shift loop that sets G, and a one-way floor on X |
+| buffer | g5v0d10v5 | two-stage Miller follower from G to VB, fed from VPA through its own RC |
+| gate_filter | res_high_po, cap_mim_m3_1 | RF and CF low-pass onto VF, then Riso to VG1 |
+| gate_ladder | res_high_po | twelve equal units from VB to VPA, taps T2 and T3 |
+| gate_guard | nfet_g5v0d10v5, res_high_po | pull-downs on VB, VF and G, released by a current mirrored from IREF |
+| supply_decap | cap_mim_m3_1, res_generic_po | 10 pF in series with 10 Ohm across VDDA, to damp the feed |
+
+## Results
+
+Every row of the sign-off configurations (`signoff/stack_bias.toml` with its locked limits, and
+`signoff/unit_array.toml`) is given at tt, ss_cold and ff_hot. The letter after a value names
+its run in the list below the table. A mismatch row gives the worst of the run's fixed-seed
+samples, or the statistic that the row names.
+
+The view column says which netlist was simulated. In the whole-circuit testbenches the unit
+array is its extracted layout and every other block is a schematic with estimated wire loads.
+The array's own DNL row is judged on its extracted layout alone, and the model row compares the
+real-number model with the transistors. "Not run" marks a row and corner that no listed run
+covers, and "not a row corner" a row that is defined at tt alone.
+
+<!-- BEGIN results -->
+Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the runs listed below it.
+
+| Row | Unit | Limit | tt | ss_cold | ff_hot | Devices | View |
+|---|---|---|---|---|---|---|---|
+| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | 2.5365 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | 2.5365 (A) | 0.60925 (A) | 5.4985 (A) | nominal devices | schematic, unit_array extracted |
+| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
+| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
+| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
+| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
+| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0981 (B) | 4.0183 (B) | 4.2182 (B) | nominal devices | schematic, unit_array extracted |
+| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.315 (B) | 16.049 (B) | 16.729 (B) | nominal devices | schematic, unit_array extracted |
+| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | not run | not run | not run |  |  |
+| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | not run | not run | not run |  |  |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.692 (C) | 53.523 (C) | 52.533 (C) | nominal devices | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.716 (C) | 49.897 (C) | 46.566 (C) | nominal devices | schematic, unit_array extracted |
+| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.4918 (D) | 13.823 (D) | 7.2367 (D) | nominal devices | schematic, unit_array extracted |
+| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 78.653 (G) | 84.381 (G) | 72.562 (G) | nominal devices | schematic, unit_array extracted |
+| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 70.933 (G) | 73.909 (G) | 68.213 (G) | nominal devices | schematic, unit_array extracted |
+| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.0978 (E) | 7.696 (E) | 4.891 (E) | nominal devices | schematic, unit_array extracted |
+| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4378 (F) | 2.8748 (F) | 2.0116 (F) | nominal devices | schematic, unit_array extracted |
+| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.46397 (K) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | not run | not run | not run |  |  |
+| Self-checking bench of the thermometer decoder, mismatched outputs |  | at most 0 | not run | not a row corner | not a row corner |  |  |
+| Unknown outputs of the decoder from power-up in Icarus |  | at most 0 | not run | not a row corner | not a row corner |  |  |
+| Routing, DRC and antenna violations after the kit's stock flow |  | at most 0 | not run | not a row corner | not a row corner |  |  |
+| Worst slack at the slow corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
+| Worst slack at the fast corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
+| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43032 (H) | 0.42325 (H) | 0.43756 (H) | nominal devices | schematic, unit_array extracted |
+| Shift of the averaged input gate voltage under a 2.4 GHz tone of 0 dBm available at the RF input, high range full scale | mV | at most 5 | 0.2379 (I) | 2.0899 (I) | 0.5609 (I) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of any 1.8 V device: VPA first with 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (J) | 1.6211 (J) | 1.98 (J) | nominal devices | schematic, unit_array extracted |
+| Peak stack current in the same power-up cases | mA | at most 20 | 16.329 (J) | 16.073 (J) | 16.737 (J) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.3 (B) | 1068.2 (B) | 261.13 (B) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 744.86 (B) | 297.86 (B) | 1210.6 (B) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (B) | 146.35 (B) | 163.42 (B) | nominal devices | schematic, unit_array extracted |
+| \|DNL\| of the array's own code currents (thermometer groups and binary units summed by code), extracted layout with mismatch, outputs held at the range mirror's input voltage | LSB | at most 0.5 | not run | not run | not run |  |  |
+
+Runs:
+
+- (A) `signoff sim signoff/stack_bias.toml function --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_function_corners`, commit 3d8b8a6: function at tt nominal, ss_cold nominal, ff_hot nominal.
+- (B) `signoff sim signoff/stack_bias.toml linearity --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_linearity_corners`, commit 3d8b8a6: linearity at tt nominal, ss_cold nominal, ff_hot nominal.
+- (C) `signoff sim signoff/stack_bias.toml ripple --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_ripple_corners`, commit 3d8b8a6: ripple at tt nominal, ss_cold nominal, ff_hot nominal.
+- (D) `signoff sim signoff/stack_bias.toml stack --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_stack_corners`, commit 3d8b8a6: stack at tt nominal, ss_cold nominal, ff_hot nominal.
+- (E) `signoff sim signoff/stack_bias.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_startup_corners`, commit 3d8b8a6: startup at tt nominal, ss_cold nominal, ff_hot nominal.
+- (F) `signoff sim signoff/stack_bias.toml settling --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_settling_corners`, commit 3d8b8a6: settling at tt nominal, ss_cold nominal, ff_hot nominal.
+- (G) `signoff sim signoff/stack_bias.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/ds_stability_corners`, commit 3d8b8a6: stability at tt nominal, ss_cold nominal, ff_hot nominal.
+- (H) `signoff sim signoff/stack_bias.toml rf_isolation --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_rf_isolation_corners`, commit 3d8b8a6: rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal.
+- (I) `signoff sim signoff/stack_bias.toml drive --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_drive_corners`, commit 3d8b8a6: drive at tt nominal, ss_cold nominal, ff_hot nominal.
+- (J) `signoff sim signoff/stack_bias.toml powerup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_powerup_corners`, commit 3d8b8a6: powerup at tt nominal, ss_cold nominal, ff_hot nominal.
+- (K) `signoff sim signoff/stack_bias.toml supply_current --corner tt --samples 0 -j 2 --out build/signoff/ds_supply_current_corners`, commit 3d8b8a6: supply_current at tt nominal.
+<!-- END results -->
+
+Notes on the results:
+
+- The INL rows are stretch rows and gate nothing. A random gate-voltage offset between the
+  one-unit replica and the 64-unit input FET bends the transfer, and a larger replica would not
+  fit the bias-current row (design review, case 15).
+- The highest device voltage at power-up at ff_hot is the 1.98 V analog supply itself, which
+  the power-up testbench prints to six digits.
+
+## Figures
+
+The figures below are taken at tt on nominal devices unless the caption says otherwise.
+
+<!-- BEGIN figures -->
+Plotted by `scripts/datasheet/datasheet_plots.py` (`make datasheet`), each from the run in its caption.
+
+![Figure 1](plots/transfer.png)
+
+*Figure 1. Stack current against code in both ranges. Run: linearity, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+
+![Figure 2](plots/linearity_nominal.png)
+
+*Figure 2. DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range). Run: linearity, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+
+![Figure 3](plots/settling.png)
+
+*Figure 3. Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted). Run: settling, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+
+![Figure 4](plots/ripple.png)
+
+*Figure 4. VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed. Run: ripple, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+
+DNL and INL of the worst mismatch sample: not plotted yet. It needs the linearity samples of a whole sign-off run (`make datasheet MISMATCH_RUN=build/signoff/stack_bias`).
+<!-- END figures -->
+
+### Drawn unit array
+
+![Unit current array as drawn](unit_array.png)
+
+*Unit current array, 295.8 by 238.2 um, drawn by `layout/unit_array.tcl` in Magic and plotted
+from its GDS by `layout/plot_unit_array.py` (`make picture`). The placement map and the array's
+sign-off figures are in the unit array layout note.*
+
+### Model and decoder
+
+Not plotted yet. The real-number SystemVerilog model's stack current against the transistors,
+code by code in both ranges, goes here with the run that made it, and so do the decoder's
+self-checking bench, its reset test in Icarus and its OpenROAD flow figures. Their rows are in
+the results table above (model agreement, decoder bench and reset, flow violations and slack).
+
+## Not covered yet
+
+- The model curve and the decoder's figures are not plotted yet.
+- The plots are taken at tt alone. Start-up, power-up, loop gain, RF isolation and the drive
+  shift have rows in the table but no plot.
+- The worst mismatch sample is plotted only from a run that holds the linearity samples, which
+  `make datasheet` does not make on its own (see the figures above).
+
+## Regenerating
+
+`make datasheet` runs the linearity, settling and ripple testbenches at tt on nominal devices,
+one at a time on two cores (`signoff sim ... --samples 0 -j 2`), stamps each output folder with
+its commit, and then rewrites the plots under `doc/plots/` and the two marked sections of this
+file. It is not part of CI. The table and the worst-sample plot can be taken from the folders of a
+whole sign-off run once each is stamped with the commit it ran:
+
+    python3 scripts/datasheet/datasheet_runs.py stamp build/signoff/stack_bias --commit HASH signoff run signoff/stack_bias.toml
+    python3 scripts/datasheet/datasheet_runs.py stamp build/signoff/unit_array --commit HASH signoff run signoff/unit_array.toml
+    make datasheet MISMATCH_RUN=build/signoff/stack_bias TABLE_RUNS="build/signoff/stack_bias build/signoff/unit_array"
+
+A run folder without a stamp, a missing or garbled data file, or a row that two runs both give
+stops the generators with an error.
