@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack model clean
 
 # MAIN JOB
 all: build
@@ -96,6 +96,15 @@ stability-density: build
 inl-cause: build
 	$(SIGNOFF) sim $(RECORDS) inl_cause --corner $(CORNER) --samples $(SAMPLE) -j 2
 	@grep -A64 '^range' build/signoff/records.sim.inl_cause/spec/inl_cause/$(CORNER)_sample_$(SAMPLE)/run.log
+
+# MODEL PARAMETERS
+# The committed parameter file comes from the model testbench's block runs at tt.
+MODEL_RUN := build/signoff/model_tt
+
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) benches/model/model_measure.py params $(MODEL_RUN)/spec/model/tt model/stack_bias_params.svh \
+	  "block runs of make model at tt, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches || echo ' with local changes')"
 
 clean:
 	rm -rf build
