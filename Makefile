@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack model clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause stack model records clean
 
 # MAIN JOB
 all: build
@@ -105,6 +105,21 @@ model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	$(PYTHON) benches/model/model_measure.py params $(MODEL_RUN)/spec/model/tt model/stack_bias_params.svh \
 	  "block runs of make model at tt, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches || echo ' with local changes')"
+
+# MODEL RECORDS
+# Not in CI: the model's block runs with mismatch at each corner, then 1,000 parameter draws
+# through the model, written to doc/model_records.md.
+MODEL_RECORDS := benches/records/model.toml
+RECORD_CORNERS ?= tt,ss_cold,ff_hot
+RECORD_SAMPLES ?= 30
+RECORD_DRAWS ?= 1000
+RECORD_SEED ?= 1
+
+records: build
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) -j 1 --out build/signoff/model_records
+	$(PYTHON) benches/records/model_records.py build/signoff/model_records/spec/model_blocks $(RECORD_CORNERS) \
+	  $(RECORD_DRAWS) $(RECORD_SEED) doc/model_records.md "make records" \
+	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches model || echo ' with local changes')"
 
 clean:
 	rm -rf build

@@ -3,7 +3,13 @@ set -euo pipefail
 
 # Block runs give the model its parameters at this corner, and the whole circuit's staircase is
 # what the model is held to. At most two ngspice processes run at once, one thread each.
+# With "blocks" as its argument only the block runs and the parameter file are made (records).
 root=$(pwd)
+mode=${1:-agreement}
+case "$mode" in
+  agreement|blocks) ;;
+  *) echo "usage: agreement.sh [blocks]" >&2; exit 2 ;;
+esac
 
 # Write one run folder with signoff's models and cells ahead of the deck body.
 prepare() {
@@ -55,6 +61,12 @@ prepare range benches/model/range_mirror.sp
 prepare startup benches/model/startup.sp
 run_pair groups drive
 run_pair range startup
+
+if [ "$mode" = blocks ]; then
+  python3 benches/model/model_measure.py params "$SIGNOFF_DIR" "$SIGNOFF_DIR/stack_bias_params.svh" \
+    "block runs at corner $SIGNOFF_CORNER, seed ${SIGNOFF_SEED:-none}, in $SIGNOFF_DIR"
+  exit 0
+fi
 
 # WHOLE-CIRCUIT STAIRCASE
 # The circuit part of the linearity testbench, one range a process.
