@@ -14,7 +14,8 @@ CIREF iref 0 1p
 BRANGE range 0 V = v(vdda_s)
 
 * ARRAY AT FULL CODE INTO THE RANGE MIRROR
-* Every group feeds the input directly, as code 63 does through its switch.
+* Every group feeds the input directly, as code 63 does through its switch. X follows the VPA
+* source at 0.7 of it, near its full-scale level in the circuit, and IBUF and IFL get their loads.
 XARRAY vdda 0 iref in in in in in in in in in in ab ar unit_array
 XBIAS ab 0 ibuf ipc igd ifl vdda vpa 0 bias_mirrors
 XRANGE in range x ar ipc vdda vpa 0 range_mirror

@@ -116,13 +116,17 @@ def run_model(values, supplies, folder):
 
 
 def set_figures(currents):
-    """|DNL|, |INL| (LSB) and full scale (mA) of each range from one set's currents."""
+    """|DNL|, |INL| (LSB), full scale (mA) and the code of the worst DNL step, each range."""
     result = {}
     for bit, label in ((0, "low"), (1, "high")):
-        dnl, inl = measure.linearity(currents[bit])
+        values = currents[bit]
+        dnl, inl = measure.linearity(values)
+        lsb = (values[-1] - values[0]) / measure.CODES
+        steps = [abs((values[code] - values[code - 1]) / lsb - 1) for code in range(1, measure.CODES + 1)]
         result[f"dnl_{label}"] = dnl
         result[f"inl_{label}"] = inl
-        result[f"fs_{label}"] = currents[bit][-1] * 1e3
+        result[f"fs_{label}"] = values[-1] * 1e3
+        result[f"dnl_{label}_code"] = 1 + steps.index(max(steps))
     return result
 
 
@@ -163,60 +167,74 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def table(rows):
+    lines = ["| Row | Limit | Median | 99th percentile | Worst | Sets that fail |", "|---|---|---|---|---|---|"]
+    for row, limit, median, high, worst, failed in rows:
+        lines.append(f"| {row} | {limit} | {number(median)} | {number(high)} | {number(worst)} | {failed} |")
+    return lines
+
+
+def failure_list(failures):
+    if not failures:
+        return ["No set failed a row."]
+    return ["Failures:", ""] + [f"- {failure}" for failure in failures]
+
+
 def write_records(path, results, command, commit, count, seed):
-    """doc/model_records.md from {corner: (samples, rows, failures listed)}."""
+    """doc/model_records.md from {corner: {samples, clamped, draws, own}}, each of the last two (rows, failures)."""
     lines = [
         "# Model records",
         "",
         "Every figure on this page comes from the real-number model (`model/stack_bias.sv`) in Icarus,",
         "not from transistors. At each corner we ran the model's block testbenches once a mismatch",
-        "sample, took each model parameter's mean and spread over the samples, and drew "
-        f"{count:,} parameter sets from them with seed {seed}. The model then ran every code of both",
-        "ranges once a set, and DNL, INL and full scale were read as the linearity testbench reads them,",
-        "against the end-point line of codes 0 to 63.",
+        "sample and took each model parameter's mean and spread over the samples. We then drew "
+        f"{count:,}",
+        f"parameter sets from them with seed {seed}, ran the model at every code of both ranges once a",
+        "set, and read DNL, INL and full scale as the linearity testbench reads them, against the",
+        "end-point line of codes 0 to 63. The model also ran once with each sample's own parameters.",
         "",
         "Each parameter is drawn on its own, as if the parameters were independent. They are not: the",
-        "seven unary groups share the array's reference, and the range gains and the stack ratio share",
-        "mirrors and the replica. The block testbenches also draw their own mismatch each, so one",
-        "sample's parameters do not come from one circuit. The spreads below are therefore an estimate.",
+        "seven unary groups share the array's reference, the range gains and the stack ratio share",
+        "mirrors and the replica, and the stack ratio and offset are one straight-line fit, so they move",
+        "together. The block testbenches also draw their own mismatch each, so one sample's parameters",
+        "do not come from one circuit. The spreads below are therefore an estimate.",
+        "",
+        "The model's stack current is a straight line in the replica current. Under mismatch the",
+        "transistors' ratio of stack to replica current changes by several percent from code 1 to full",
+        "scale, which is the cause of their INL, and the fitted line can cross zero below code 1. The",
+        "model then holds the stack current at zero for code 0 and, at times, code 1, and its low-range",
+        "DNL fails at the step to code 1 or 2. The transistors show no such step: these failures belong",
+        "to the model's straight line and not to the circuit.",
         "",
         f"The records were made at commit {commit} by `{command}`.",
         "",
     ]
-    for corner, (samples, rows, failures) in results.items():
-        lines += [
-            f"## {corner}",
-            "",
-            f"Parameters from {samples} mismatch samples, {count:,} draws (model).",
-            "",
-            "| Row | Limit | Median | 99th percentile | Worst | Draws that fail |",
-            "|---|---|---|---|---|---|",
-        ]
-        for row, limit, median, high, worst, failed in rows:
-            lines.append(f"| {row} | {limit} | {number(median)} | {number(high)} | {number(worst)} | {failed} |")
-        lines.append("")
-        if failures:
-            lines.append("Failures:")
-            lines.append("")
-            lines += [f"- {failure}" for failure in failures]
-        else:
-            lines.append("No draw failed a row.")
-        lines.append("")
+    for corner, result in results.items():
+        lines += [f"## {corner}", "", f"### {count:,} draws from {result['samples']} mismatch samples (model)", ""]
+        lines += table(result["draws"][0]) + [""] + failure_list(result["draws"][1]) + [""]
+        lines += [f"### Each of the {result['samples']} samples' own parameters (model)", ""]
+        lines += table(result["own"][0]) + [""] + failure_list(result["own"][1]) + [""]
+        lines += [f"The model's low-range stack current at code 0 is held at zero in {result['clamped']} of "
+                  f"the {result['samples']} samples.", ""]
     lines += [
-        "The full-scale rows of the specification hold on nominal devices, so a draw outside the window",
-        "is listed here as a record and is no failure of that row. The sigma rows are read from the",
-        "draws' full scale, one figure a corner. The INL rows are stretch rows.",
+        "The full-scale rows of the specification hold on nominal devices, so a set outside the window",
+        "is a record here and no failure of that row. The sigma rows are read from the full scale of",
+        "every set, one figure a corner. The INL rows are stretch rows.",
         "",
     ]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
 
-def failure_lines(rows):
+def failure_lines(rows, figures):
     result = []
     for row, limit, _median, _high, worst, failed in rows:
         if failed:
-            result.append(f"{row}: {failed} draws outside {limit}, worst {worst:.4g}")
+            result.append(f"{row}: {failed} of {len(figures)} outside {limit}, worst {worst:.4g}")
+    for label in ("low", "high"):
+        codes = sorted({f[f"dnl_{label}_code"] for f in figures if f[f"dnl_{label}"] > DNL_MAX_LSB})
+        if codes:
+            result.append(f"DNL failures of the {label} range are at the steps to codes {', '.join(map(str, codes))}")
     return result
 
 
@@ -242,14 +260,20 @@ def main(argv):
                 # Two Icarus runs at a time.
                 with ThreadPoolExecutor(max_workers=2) as pool:
                     currents = list(pool.map(lambda item: run_model(item[1], supplies, os.path.join(work, str(item[0]))),
-                                             enumerate(sets)))
+                                             enumerate(sets + samples)))
             finally:
                 shutil.rmtree(work)
             figures = [set_figures(c) for c in currents]
-            rows = summary(figures)
-            results[corner] = (len(samples), rows, failure_lines(rows))
-            for row in rows:
-                print(f"{corner}: {row[0]}: median {number(row[2])}, worst {number(row[4])}, {row[5]} failing")
+            drawn, own = figures[:count], figures[count:]
+            results[corner] = {
+                "samples": len(samples),
+                "clamped": sum(1 for c in currents[count:] if c[0][0] <= 0),
+                "draws": (summary(drawn), failure_lines(summary(drawn), drawn)),
+                "own": (summary(own), failure_lines(summary(own), own)),
+            }
+            for kind in ("draws", "own"):
+                for row in results[corner][kind][0]:
+                    print(f"{corner} {kind}: {row[0]}: median {number(row[2])}, worst {number(row[4])}, {row[5]} failing")
         write_records(out, results, command, commit, count, seed)
     except (MeasureError, ValueError, subprocess.CalledProcessError) as error:
         print(f"model_records.py: {error}", file=sys.stderr)

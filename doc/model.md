@@ -1,0 +1,88 @@
+# Real-number model
+
+`model/stack_bias.sv` stands in for the transistors of `stack_bias` in a chip simulation. It has
+the subcircuit's pins and one more output, ISTACK, the stack current that its gates set. The
+decoder inside is the real RTL, `rtl/thermo_decoder.sv`. Its parameters come from block
+testbenches at the corner being simulated, written by `benches/model/model_measure.py` into
+`stack_bias_params.svh`, which the model includes through Icarus's `-I`.
+
+## Ports
+
+| Port | Type | Unit | Function |
+|---|---|---|---|
+| VDDA, VPA, VSS | input real | V | supplies |
+| IREF | input real | A | current drawn out of the IREF pin, 10 uA nominal |
+| CODE0 to CODE5, RANGE | input logic | | code and range pins |
+| VG1, VG2, VG3 | output real | V | stack gates |
+| ISTACK | output real | A | stack current, model only |
+
+## Static current
+
+The stack current follows the gain chain of the circuit, each factor measured on its own block:
+
+    ISTACK = STACK_RATIO * (RANGE_GAIN * (IREF / IREF_NOMINAL_A) * sum of groups on + RANGE_OFFSET_A) + STACK_OFFSET_A
+
+| Parameter | Block testbench | What is measured |
+|---|---|---|
+| GROUP_U1_A to GROUP_U7_A, GROUP_B2_A to GROUP_B0_A | `dac_groups.sp` | current into the range mirror input from the array, decoder and steering switches, with the range mirror as load. A binary group is its own code against code 0, and unary group k is the step from code 8(k-1) to 8k |
+| RANGE_GAIN_LOW, RANGE_GAIN_HIGH, RANGE_OFFSET_LOW_A, RANGE_OFFSET_HIGH_A | `range_mirror.sp` | least-squares line of the X current against a test current of 0 to 15.75 uA at the mirror input, X loaded by the replica, buffer, filter, ladder, guard and stack. The DAC's own current at code 0 is added to the offset |
+| STACK_RATIO, STACK_OFFSET_A | `gate_drive.sp` | least-squares line of the stack current against a test current into X of 0.3 to 252 uA, both ranges |
+| VG1_THRESHOLD_V, VG1_SLOPE_V, VG1_SPECIFIC_A | `gate_drive.sp` | VG1 = VT + S ln(exp(sqrt(I / IS)) - 1), fitted to VG1 against the stack current at the same points |
+| LADDER_R2, LADDER_R3 | `gate_drive.sp` | (VG2 - VG1) / (VPA - VG1) and the same for VG3, averaged |
+
+VG2 and VG3 follow the ladder, whose foot is VG1: VG2 = VG1 + LADDER_R2 (VPA - VG1).
+
+## Start-up and settling
+
+Until VDDA is at least 1.62 V, VPA at least 3.0 V and IREF at least half its nominal value, the
+model holds ISTACK and VG1 at zero and the upper gates on the bare taps (LADDER_R2 VPA and
+LADDER_R3 VPA), as the guard does. STARTUP_NS after that, ISTACK and VG1 settle on their targets
+with the time constant TAU_NS, updated every 10 ns.
+
+- TAU_NS is the mean of the times to 63.2% of a full-scale step of the X current up and down
+  (`gate_drive.sp`). The step up is about four times slower than the step down, so a single
+  first-order constant is a compromise.
+- STARTUP_NS is the later of two events after the later supply is up, VPA first, high range at
+  full scale (`startup.sp`): the guard letting VB rise past half of VPA, and the range mirror's
+  X current reaching half its final value.
+
+## Agreement with the transistors
+
+The `model` testbench of `signoff/stack_bias.toml` runs the four block testbenches and the
+linearity testbench's staircase of the whole circuit (nominal devices, extracted unit array) at
+the same corner, writes its own parameter file, runs the model at every code of both ranges and
+prints `model.error_pct`, the worst difference in % of the range's full scale (4 or 16 mA).
+Figures from `signoff sim signoff/stack_bias.toml model --corner C -j 2`, this branch:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model against transistors, worst code (% of FS) | 0.186 | 0.181 | 0.377 |
+| Full scale low, model / transistors (mA) | 4.094 / 4.098 | 4.025 / 4.018 | 4.203 / 4.218 |
+| Full scale high, model / transistors (mA) | 16.34 / 16.32 | 16.08 / 16.05 | 16.76 / 16.73 |
+| DAC full scale (uA) | 15.945 | 15.850 | 16.047 |
+| RANGE_GAIN_LOW | 4.0054 | 3.9929 | 4.0159 |
+| RANGE_GAIN_HIGH | 16.008 | 15.948 | 16.053 |
+| RANGE_OFFSET_LOW_A (nA) | 302 | 321 | 328 |
+| RANGE_OFFSET_HIGH_A (nA) | 1210 | 1309 | 1283 |
+| STACK_RATIO | 63.69 | 63.28 | 64.68 |
+| STACK_OFFSET_A (uA) | 6.6 | 0.4 | 13.5 |
+| TAU_NS | 642 | 754 | 529 |
+| STARTUP_NS | 3544 | 4856 | 2439 |
+| LADDER_R2, LADDER_R3 | 0.4167, 0.8333 | 0.4167, 0.8333 | 0.4167, 0.8333 |
+
+The row model_agreement allows 2% of full scale. One corner takes about 70 CPU seconds, two
+ngspice processes at a time.
+
+STARTUP_NS + ln(63) TAU_NS, the model's time to 1 LSB of the high-range full scale after the
+later supply, works out at 6.2, 8.0 and 4.6 us at tt, ss_cold and ff_hot. The start-up testbench
+of the transistors gave 6.10, 7.70 and 4.89 us in the CI run of ebc62ba. These times were
+computed from the parameters and were not simulated in the model.
+
+## Limits of the model
+
+- The stack current is a straight line in the X current. A gate-voltage offset between the
+  replica and the stack bends the transistors' transfer, which is the cause of their INL under
+  mismatch, and the model cannot show it. The model's INL in the model records is therefore too
+  small.
+- VG1 is fitted on nominal devices, and the settling is first order with one time constant.
+- The committed `model/stack_bias_params.svh` is the typical corner, from `make model`.
