@@ -203,10 +203,10 @@ def write_records(path, results, command, commit, count, seed):
         "transistors' ratio of stack to replica current changes by several percent from code 1 to full",
         "scale, which is the cause of their INL, and the fitted line can cross zero below code 1. The",
         "model then holds the stack current at zero for code 0 and, at times, code 1, and its low-range",
-        "DNL fails at the step to code 1 or 2. The transistors show no such step: these failures belong",
-        "to the model's straight line and not to the circuit.",
+        "DNL and INL fail at the lowest steps. The transistors show no such step, so these failures",
+        "belong to the model's straight line and not to the circuit.",
         "",
-        f"The records were made at commit {commit} by `{command}`.",
+        f"The records were made by `{command}` at commit {commit}.",
         "",
     ]
     for corner, result in results.items():
@@ -234,7 +234,8 @@ def failure_lines(rows, figures):
     for label in ("low", "high"):
         codes = sorted({f[f"dnl_{label}_code"] for f in figures if f[f"dnl_{label}"] > DNL_MAX_LSB})
         if codes:
-            result.append(f"DNL failures of the {label} range are at the steps to codes {', '.join(map(str, codes))}")
+            named = f"code {codes[0]}" if len(codes) == 1 else f"codes {', '.join(map(str, codes))}"
+            result.append(f"DNL failures of the {label} range are at the steps to {named}")
     return result
 
 

@@ -78,6 +78,15 @@ later supply, works out at 6.2, 8.0 and 4.6 us at tt, ss_cold and ff_hot. The st
 of the transistors gave 6.10, 7.70 and 4.89 us in the CI run of ebc62ba. These times were
 computed from the parameters and were not simulated in the model.
 
+## Records
+
+`make records` runs the block testbenches with 30 mismatch samples at each corner, draws 1,000
+parameter sets from their spread and runs the model once a set. The results are in the model
+records. There the model's full-scale sigma over mean with each sample's own parameters is 0.052,
+0.059 and 0.047 in the low range and 0.042, 0.046 and 0.039 in the high range (tt, ss_cold,
+ff_hot). The transistors gave 0.054, 0.063 and 0.048, and 0.036, 0.040 and 0.033, in the CI run
+of ebc62ba with 30 samples of their own.
+
 ## Limits of the model
 
 - The stack current is a straight line in the X current. A gate-voltage offset between the
