@@ -234,8 +234,8 @@ def failure_lines(rows, figures):
     for label in ("low", "high"):
         codes = sorted({f[f"dnl_{label}_code"] for f in figures if f[f"dnl_{label}"] > DNL_MAX_LSB})
         if codes:
-            named = f"code {codes[0]}" if len(codes) == 1 else f"codes {', '.join(map(str, codes))}"
-            result.append(f"DNL failures of the {label} range are at the steps to {named}")
+            named = f"step to code {codes[0]}" if len(codes) == 1 else f"steps to codes {', '.join(map(str, codes))}"
+            result.append(f"DNL failures of the {label} range are at the {named}")
     return result
 
 

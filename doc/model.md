@@ -52,7 +52,7 @@ The `model` testbench of `signoff/stack_bias.toml` runs the four block testbench
 linearity testbench's staircase of the whole circuit (nominal devices, extracted unit array) at
 the same corner, writes its own parameter file, runs the model at every code of both ranges and
 prints `model.error_pct`, the worst difference in % of the range's full scale (4 or 16 mA).
-Figures from `signoff sim signoff/stack_bias.toml model --corner C -j 2`, this branch:
+Figures from `signoff sim signoff/stack_bias.toml model --corner C -j 2` at commit 8bdaa64:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
