@@ -108,11 +108,12 @@ inl-cause: build
 
 # DATASHEET
 # Not in CI: the nominal runs behind the plots, one at a time on two cores, then the plots and the
-# results table. MISMATCH_RUN and TABLE_RUNS take stamped folders of a whole sign-off run instead.
+# results table. MISMATCH_RUN, MODEL_RUN and TABLE_RUNS take stamped folders of a whole sign-off run.
 DATASHEET := doc/datasheet.md
 DATASHEET_BENCHES := linearity settling ripple
 DATASHEET_TOOLS := $(PYTHON) scripts/datasheet
 MISMATCH_RUN ?=
+MODEL_RUN ?=
 TABLE_RUNS ?= $(foreach bench,$(DATASHEET_BENCHES),build/signoff/ds_$(bench))
 
 datasheet: build
@@ -123,17 +124,17 @@ datasheet: build
 	  $(DATASHEET_TOOLS)/datasheet_runs.py stamp build/signoff/ds_$$bench --commit $$commit $$command || exit 1; \
 	done
 	$(DATASHEET_TOOLS)/datasheet_plots.py --linearity build/signoff/ds_linearity --settling build/signoff/ds_settling \
-	  --ripple build/signoff/ds_ripple $(if $(MISMATCH_RUN),--mismatch $(MISMATCH_RUN)) --out doc/plots --datasheet $(DATASHEET)
+	  --ripple build/signoff/ds_ripple $(if $(MISMATCH_RUN),--mismatch $(MISMATCH_RUN)) $(if $(MODEL_RUN),--model $(MODEL_RUN)) --out doc/plots --datasheet $(DATASHEET)
 	$(DATASHEET_TOOLS)/datasheet_table.py --config $(CONFIG) --config $(ARRAY_CONFIG) \
 	  $(addprefix --run ,$(TABLE_RUNS)) --datasheet $(DATASHEET)
 
 # MODEL PARAMETERS
 # The committed parameter file comes from the model testbench's block runs at tt.
-MODEL_RUN := build/signoff/model_tt
+MODEL_PARAMS_RUN := build/signoff/model_tt
 
 model: build
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
-	$(PYTHON) benches/model/model_measure.py params $(MODEL_RUN)/spec/model/tt model/stack_bias_params.svh \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_PARAMS_RUN)
+	$(PYTHON) benches/model/model_measure.py params $(MODEL_PARAMS_RUN)/spec/model/tt model/stack_bias_params.svh \
 	  "block runs of make model at tt, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches || echo ' with local changes')"
 
 # MODEL RECORDS

@@ -98,6 +98,38 @@ class Transfer(Folder):
             datasheet_plots.transfer_errors(datasheet_plots.read_transfer(point))
 
 
+class Model(Folder):
+    def model_point(self, low_offset=0.0):
+        low, high = stepped(0), [4 * value for value in stepped(0)]
+        lines = [f"0 {code} {value + low_offset:.9e}" for code, value in enumerate(low)]
+        lines += [f"1 {code} {value:.9e}" for code, value in enumerate(high)]
+        self.write("spec/model/tt/model_codes.txt", "\n".join(lines) + "\n")
+        self.write("spec/model/tt/staircase0/staircase_0.txt", staircase_text(low))
+        self.write("spec/model/tt/staircase1/staircase_1.txt", staircase_text(high))
+        return os.path.join(self.folder, "spec", "model", "tt")
+
+    def test_model_and_transistors_pair_by_range(self):
+        # 40 uA on every low-range code of the model is 1 % of the 4 mA full scale.
+        currents = datasheet_plots.read_model(self.model_point(low_offset=40e-6))
+        model, circuit = currents[0]
+        self.assertAlmostEqual((model[10] - circuit[10]) / 4e-3 * 100, 1.0, places=6)
+        model, circuit = currents[1]
+        self.assertAlmostEqual(model[63], 4 * 63 * LSB, places=12)
+        self.assertAlmostEqual(circuit[63], 4 * 63 * LSB, places=12)
+
+    def test_missing_staircase_fails(self):
+        point = self.model_point()
+        os.remove(os.path.join(point, "staircase1", "staircase_1.txt"))
+        with self.assertRaises(DatasheetError):
+            datasheet_plots.read_model(point)
+
+    def test_garbled_model_lines_fail(self):
+        point = self.model_point()
+        self.write("spec/model/tt/model_codes.txt", "0 1 one\n")
+        with self.assertRaises(DatasheetError):
+            datasheet_plots.read_model(point)
+
+
 class WorstSample(Folder):
     def test_largest_dnl_is_picked_in_either_order(self):
         for first, second in ((0.2, 0.45), (0.45, 0.2)):

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import statistics
@@ -75,21 +76,34 @@ class Draws(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model_records.spread([parameters()])
 
-    def test_draws_repeat_and_follow_their_moments(self):
-        moments = {name: (10.0, 0.5) for name in model_measure.ORDER}
-        moments["STACK_RATIO"] = (64.0, 2.0)
-        first = model_records.draw_sets(moments, 4000, 7)
-        self.assertEqual(first[:5], model_records.draw_sets(moments, 5, 7))
-        self.assertNotEqual(first[:5], model_records.draw_sets(moments, 5, 8))
+    def test_draws_repeat_and_keep_spread_and_correlation(self):
+        # The offset follows the ratio exactly in the samples, and must in every draw.
+        samples = []
+        for index in range(30):
+            values = {name: 10.0 + 0.1 * ((index * 7 + position) % 5) for position, name in enumerate(model_measure.ORDER)}
+            values["STACK_RATIO"] = 64.0 + 2.0 * math.sin(index)
+            values["STACK_OFFSET_A"] = 5e-6 - 1e-6 * (values["STACK_RATIO"] - 64.0)
+            samples.append(values)
+        first = model_records.draw_sets(samples, 4000, 7)
+        self.assertEqual(first[:5], model_records.draw_sets(samples, 5, 7))
+        self.assertNotEqual(first[:5], model_records.draw_sets(samples, 5, 8))
         ratios = [values["STACK_RATIO"] for values in first]
-        self.assertAlmostEqual(statistics.fmean(ratios), 64.0, delta=0.15)
-        self.assertAlmostEqual(statistics.stdev(ratios), 2.0, delta=0.15)
+        wanted = statistics.stdev(s["STACK_RATIO"] for s in samples)
+        self.assertAlmostEqual(statistics.fmean(ratios), statistics.fmean(s["STACK_RATIO"] for s in samples), delta=0.1)
+        self.assertAlmostEqual(statistics.stdev(ratios), wanted, delta=0.08 * wanted)
+        for values in first[:50]:
+            self.assertAlmostEqual(values["STACK_OFFSET_A"], 5e-6 - 1e-6 * (values["STACK_RATIO"] - 64.0), delta=1e-12)
 
     def test_impossible_draw_fails(self):
-        moments = {name: (10.0, 0.5) for name in model_measure.ORDER}
-        moments["TAU_NS"] = (-1.0, 0.1)
+        samples = [{name: 10.0 for name in model_measure.ORDER} for _ in range(3)]
+        for values, tau in zip(samples, (-1.0, -1.2, -0.8)):
+            values["TAU_NS"] = tau
         with self.assertRaises(MeasureError):
-            model_records.draw_sets(moments, 3, 1)
+            model_records.draw_sets(samples, 3, 1)
+
+    def test_one_sample_fails(self):
+        with self.assertRaises(MeasureError):
+            model_records.draw_sets([parameters()], 3, 1)
 
 
 class Figures(unittest.TestCase):
@@ -140,7 +154,7 @@ class Document(Folder):
         model_records.write_records(self.path("records.md"), {"tt": result}, "make records", "abc1234", 1000, 1)
         with open(self.path("records.md")) as handle:
             text = handle.read()
-        for part in ("abc1234", "`make records`", "real-number model", "independent", "- a failure", "## tt", "No set failed", "in 2 of the 30 samples"):
+        for part in ("abc1234", "`make records`", "real-number model", "correlations between blocks", "- a failure", "## tt", "No set failed", "in 2 of the 30 samples"):
             self.assertIn(part, text)
 
 

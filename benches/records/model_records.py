@@ -83,12 +83,22 @@ def spread(samples):
             for name in model_measure.ORDER}
 
 
-def draw_sets(moments, count, seed):
-    """`count` parameter sets, each parameter drawn alone from a normal distribution."""
+def draw_sets(samples, count, seed):
+    """`count` parameter sets, each the samples' mean plus a random mix of their deviations.
+
+    A mix with independent normal weights of sigma 1 / sqrt(n - 1) has the samples' own spread of
+    each parameter and their correlations, such as the stack ratio against its offset."""
+    if len(samples) < 2:
+        raise MeasureError("draws need two samples")
     generator = random.Random(seed)
+    means = {name: statistics.fmean(s[name] for s in samples) for name in model_measure.ORDER}
+    scale = 1 / math.sqrt(len(samples) - 1)
+    deviations = [{name: (s[name] - means[name]) * scale for name in model_measure.ORDER} for s in samples]
     sets = []
     for _ in range(count):
-        values = {name: generator.gauss(*moments[name]) for name in model_measure.ORDER}
+        weights = [generator.gauss(0.0, 1.0) for _ in samples]
+        values = {name: means[name] + sum(w * d[name] for w, d in zip(weights, deviations))
+                  for name in model_measure.ORDER}
         for name in POSITIVE:
             if values[name] <= 0:
                 raise MeasureError(f"a draw of {name} is {values[name]:g}")
@@ -187,17 +197,18 @@ def write_records(path, results, command, commit, count, seed):
         "",
         "Every figure on this page comes from the real-number model (`model/stack_bias.sv`) in Icarus,",
         "not from transistors. At each corner we ran the model's block testbenches once a mismatch",
-        "sample and took each model parameter's mean and spread over the samples. We then drew "
+        "sample. We then drew "
         f"{count:,}",
-        f"parameter sets from them with seed {seed}, ran the model at every code of both ranges once a",
-        "set, and read DNL, INL and full scale as the linearity testbench reads them, against the",
-        "end-point line of codes 0 to 63. The model also ran once with each sample's own parameters.",
+        f"parameter sets with seed {seed}, each the samples' mean plus a random mix of their deviations,",
+        "which keeps each parameter's spread and the correlations among the parameters that the samples",
+        "show (the stack ratio and its offset, for one, move together). The model ran at every code of",
+        "both ranges once a set, and DNL, INL and full scale were read as the linearity testbench reads",
+        "them, against the end-point line of codes 0 to 63. The model also ran once with each sample's",
+        "own parameters.",
         "",
-        "Each parameter is drawn on its own, as if the parameters were independent. They are not: the",
-        "seven unary groups share the array's reference, the range gains and the stack ratio share",
-        "mirrors and the replica, and the stack ratio and offset are one straight-line fit, so they move",
-        "together. The block testbenches also draw their own mismatch each, so one sample's parameters",
-        "do not come from one circuit. The spreads below are therefore an estimate.",
+        "The draws are normal, with the spread and correlations of a few tens of samples, so the tails",
+        "are an estimate. The block testbenches also draw their own mismatch each, so one sample's",
+        "parameters do not come from one circuit, and correlations between blocks are not kept.",
         "",
         "The model's stack current is a straight line in the replica current. Under mismatch the",
         "transistors' ratio of stack to replica current changes by several percent from code 1 to full",
@@ -205,10 +216,6 @@ def write_records(path, results, command, commit, count, seed):
         "model then holds the stack current at zero for code 0 and, at times, code 1, and its low-range",
         "DNL and INL fail at the lowest steps. The transistors show no such step, so these failures",
         "belong to the model's straight line and not to the circuit.",
-        "",
-        "The specification's full-scale bands (3.68 to 4.32 mA and 14.72 to 17.28 mA) hold for nominal",
-        "devices, and its rows under mismatch are the sigma-over-mean rows. The full-scale lines below",
-        "hold each mismatched set to the nominal band only to show how far the spread reaches.",
         "",
         f"The records were made by `{command}` at commit {commit}.",
         "",
@@ -259,7 +266,7 @@ def main(argv):
             folders = sample_folders(runs, corner)
             samples = [read_parameters(os.path.join(folder, "stack_bias_params.svh")) for folder in folders]
             supplies = read_supplies(os.path.join(folders[0], "header.spice"))
-            sets = draw_sets(spread(samples), count, seed)
+            sets = draw_sets(samples, count, seed)
             work = tempfile.mkdtemp(prefix=f"model_records_{corner}_")
             try:
                 # Two Icarus runs at a time.

@@ -8,8 +8,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
 import measure  # noqa: E402
+import model_measure  # noqa: E402
 from datasheet_runs import DatasheetError, Run, fill_section, point_folder  # noqa: E402
 
 RANGES = ((0, "low range, 0 to 4 mA"), (1, "high range, 0 to 16 mA"))
@@ -23,6 +25,7 @@ NOT_GIVEN = {
                               "samples of a whole sign-off run (`make datasheet MISMATCH_RUN=build/signoff/stack_bias`).",
     "settling": "Settling waveform: not plotted, as no settling run was given.",
     "ripple": "Ripple rejection against frequency: not plotted, as no ripple run was given.",
+    "model": "Model against transistors: not plotted, as no model run was given.",
 }
 
 
@@ -108,6 +111,14 @@ def read_ripple(point):
             rejection.append(-20 * math.log10(abs(g) / abs(s)))
         result[range_bit] = (frequency, rejection)
     return result
+
+
+@reading
+def read_model(point):
+    """{range: (model currents, transistor currents)} of codes 0 to 63, from the model testbench."""
+    model = model_measure.model_currents(os.path.join(point, "model_codes.txt"))
+    circuit = model_measure.circuit_currents(point)
+    return {range_bit: (model[range_bit], circuit[range_bit]) for range_bit, _ in RANGES}
 
 
 # PLOTS
@@ -199,6 +210,33 @@ def plot_ripple(pyplot, ripple, path):
     pyplot.close(figure)
 
 
+def plot_model(pyplot, currents, path):
+    figure, axes = pyplot.subplots(1, 2, figsize=(7.5, 3))
+    for (range_bit, label), colour in zip(RANGES, ("tab:blue", "tab:orange")):
+        model, circuit = currents[range_bit]
+        codes = range(len(model))
+        full_scale = model_measure.FULL_SCALE_A[range_bit]
+        axes[0].plot(codes, [value * 1e3 for value in circuit], ".", color=colour, markersize=3,
+                     label=f"transistors, {label.split(',')[0]}")
+        axes[0].plot(codes, [value * 1e3 for value in model], "-", color=colour, linewidth=0.8,
+                     label=f"model, {label.split(',')[0]}")
+        axes[1].plot(codes, [(ours - theirs) / full_scale * 100 for ours, theirs in zip(model, circuit)],
+                     color=colour, linewidth=0.9, label=label.split(",")[0])
+    axes[0].set_xlabel("code")
+    axes[0].set_ylabel("stack current (mA)")
+    axes[0].legend(fontsize=6)
+    axes[1].set_xlabel("code")
+    axes[1].set_ylabel("model - transistors (% of FS)")
+    for bound in (-2, 2):
+        axes[1].axhline(bound, color="grey", linestyle="--", linewidth=0.7)
+    axes[1].set_ylim(-2.5, 2.5)
+    axes[1].legend(fontsize=6)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    save(figure, path)
+    pyplot.close(figure)
+
+
 # FIGURES
 
 def figures(args):
@@ -251,6 +289,17 @@ def figures(args):
         captions.append(("ripple", "VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded "
                          "and the 30 dB limit dashed", run_words(run, "ripple", args.corner)))
 
+    if args.model:
+        run = Run(args.model)
+        currents = read_model(point_folder(run, "model", args.corner))
+        plot_model(pyplot, currents, os.path.join(args.out, "model.png"))
+        worst = model_measure.agreement({bit: pair[0] for bit, pair in currents.items()},
+                                        {bit: pair[1] for bit, pair in currents.items()})
+        captions.append(("model", "Real-number model against the transistors' staircase at every code, "
+                         f"worst {worst[0]:.2f} % of full scale, against the 2 % limit (dashed)",
+                         f"model, {args.corner}, nominal devices, {run.commit_words()}, "
+                         "model against schematic with unit_array extracted"))
+
     if not captions:
         raise DatasheetError("no run given, so no figure")
     return captions
@@ -273,6 +322,7 @@ def main(argv):
     parser.add_argument("--mismatch", help="stamped run folder with linearity mismatch samples")
     parser.add_argument("--settling", help="stamped run folder with the settling testbench")
     parser.add_argument("--ripple", help="stamped run folder with the ripple testbench")
+    parser.add_argument("--model", help="stamped run folder with the model testbench")
     parser.add_argument("--corner", default="tt", help="corner of the nominal figures")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--datasheet", help="datasheet whose figures section is rewritten")

@@ -20,10 +20,6 @@ model then holds the stack current at zero for code 0 and, at times, code 1, and
 DNL and INL fail at the lowest steps. The transistors show no such step, so these failures
 belong to the model's straight line and not to the circuit.
 
-The specification's full-scale bands (3.68 to 4.32 mA and 14.72 to 17.28 mA) hold for nominal
-devices, and its rows under mismatch are the sigma-over-mean rows. The full-scale lines below
-hold each mismatched set to the nominal band only to show how far the spread reaches.
-
 The records were made by `make records` at commit 8bdaa64 (its block runs with mismatch at b9643e3, whose block testbenches are the same).
 
 ## tt
