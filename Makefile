@@ -145,9 +145,10 @@ RECORD_CORNERS ?= tt,ss_cold,ff_hot
 RECORD_SAMPLES ?= 30
 RECORD_DRAWS ?= 1000
 RECORD_SEED ?= 1
+RECORD_JOBS ?= 1
 
 records: build
-	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) -j 1 --out build/signoff/model_records
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_blocks --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) -j $(RECORD_JOBS) --out build/signoff/model_records
 	$(PYTHON) benches/records/model_records.py build/signoff/model_records/spec/model_blocks $(RECORD_CORNERS) \
 	  $(RECORD_DRAWS) $(RECORD_SEED) doc/model_records.md "make records" \
 	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches model || echo ' with local changes')"

@@ -33,6 +33,8 @@ module stack_bias (
     real array_a;
     real gain;
     real offset_a;
+    real ratio;
+    real stack_offset_a;
     real target_a;
     real target_v;
 
@@ -56,7 +58,9 @@ module stack_bias (
         array_a = array_current(therm, {CODE2, CODE1, CODE0});
         gain = (RANGE === 1'b1) ? RANGE_GAIN_HIGH : RANGE_GAIN_LOW;
         offset_a = (RANGE === 1'b1) ? RANGE_OFFSET_HIGH_A : RANGE_OFFSET_LOW_A;
-        target_a = STACK_RATIO * (gain * (IREF / IREF_NOMINAL_A) * array_a + offset_a) + STACK_OFFSET_A;
+        ratio = (RANGE === 1'b1) ? STACK_RATIO_HIGH : STACK_RATIO_LOW;
+        stack_offset_a = (RANGE === 1'b1) ? STACK_OFFSET_HIGH_A : STACK_OFFSET_LOW_A;
+        target_a = ratio * (gain * (IREF / IREF_NOMINAL_A) * array_a + offset_a) + stack_offset_a;
 
         // VG1 = VT + S ln(exp(sqrt(I / IS)) - 1), the inverse of the EKV interpolation
         if (target_a > 0.0)

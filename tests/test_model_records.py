@@ -71,7 +71,7 @@ class Samples(Folder):
 class Draws(unittest.TestCase):
     def test_spread_known(self):
         moments = model_records.spread([parameters(1), parameters(2), parameters(3)])
-        self.assertAlmostEqual(moments["STACK_RATIO"][0], 2 * (model_measure.ORDER.index("STACK_RATIO") + 1))
+        self.assertAlmostEqual(moments["STACK_RATIO_LOW"][0], 2 * (model_measure.ORDER.index("STACK_RATIO_LOW") + 1))
         self.assertAlmostEqual(moments["IREF_NOMINAL_A"][1], 1.0)
         with self.assertRaises(MeasureError):
             model_records.spread([parameters()])
@@ -81,18 +81,18 @@ class Draws(unittest.TestCase):
         samples = []
         for index in range(30):
             values = {name: 10.0 + 0.1 * ((index * 7 + position) % 5) for position, name in enumerate(model_measure.ORDER)}
-            values["STACK_RATIO"] = 64.0 + 2.0 * math.sin(index)
-            values["STACK_OFFSET_A"] = 5e-6 - 1e-6 * (values["STACK_RATIO"] - 64.0)
+            values["STACK_RATIO_LOW"] = 64.0 + 2.0 * math.sin(index)
+            values["STACK_OFFSET_LOW_A"] = 5e-6 - 1e-6 * (values["STACK_RATIO_LOW"] - 64.0)
             samples.append(values)
         first = model_records.draw_sets(samples, 4000, 7)
         self.assertEqual(first[:5], model_records.draw_sets(samples, 5, 7))
         self.assertNotEqual(first[:5], model_records.draw_sets(samples, 5, 8))
-        ratios = [values["STACK_RATIO"] for values in first]
-        wanted = statistics.stdev(s["STACK_RATIO"] for s in samples)
-        self.assertAlmostEqual(statistics.fmean(ratios), statistics.fmean(s["STACK_RATIO"] for s in samples), delta=0.1)
+        ratios = [values["STACK_RATIO_LOW"] for values in first]
+        wanted = statistics.stdev(s["STACK_RATIO_LOW"] for s in samples)
+        self.assertAlmostEqual(statistics.fmean(ratios), statistics.fmean(s["STACK_RATIO_LOW"] for s in samples), delta=0.1)
         self.assertAlmostEqual(statistics.stdev(ratios), wanted, delta=0.08 * wanted)
         for values in first[:50]:
-            self.assertAlmostEqual(values["STACK_OFFSET_A"], 5e-6 - 1e-6 * (values["STACK_RATIO"] - 64.0), delta=1e-12)
+            self.assertAlmostEqual(values["STACK_OFFSET_LOW_A"], 5e-6 - 1e-6 * (values["STACK_RATIO_LOW"] - 64.0), delta=1e-12)
 
     def test_impossible_draw_fails(self):
         samples = [{name: 10.0 for name in model_measure.ORDER} for _ in range(3)]

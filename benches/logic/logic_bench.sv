@@ -49,11 +49,11 @@ module logic_bench;
         if (value[1]) groups = groups + GROUP_B1_A;
         if (value[0]) groups = groups + GROUP_B0_A;
         if (high)
-            expected_current = STACK_RATIO * (RANGE_GAIN_HIGH * (reference / IREF_NOMINAL_A) * groups
-                                              + RANGE_OFFSET_HIGH_A) + STACK_OFFSET_A;
+            expected_current = STACK_RATIO_HIGH * (RANGE_GAIN_HIGH * (reference / IREF_NOMINAL_A) * groups
+                                                   + RANGE_OFFSET_HIGH_A) + STACK_OFFSET_HIGH_A;
         else
-            expected_current = STACK_RATIO * (RANGE_GAIN_LOW * (reference / IREF_NOMINAL_A) * groups
-                                              + RANGE_OFFSET_LOW_A) + STACK_OFFSET_A;
+            expected_current = STACK_RATIO_LOW * (RANGE_GAIN_LOW * (reference / IREF_NOMINAL_A) * groups
+                                                  + RANGE_OFFSET_LOW_A) + STACK_OFFSET_LOW_A;
     endfunction
 
     // ONE CHECK

@@ -143,9 +143,16 @@ def gate_law_fit(currents, voltages):
     return threshold, slope, specific
 
 
-def drive_fit(table):
-    """Stack ratio and offset, gate law and ladder ratios from the gate-drive points."""
-    ratio, offset = line_fit(table["ix"], table["istack"])
+def drive_fit(table, low_top):
+    """Stack lines of each range, gate law and ladder ratios from the gate-drive points.
+
+    The low range's line is fitted to the points up to `low_top`, its largest X current, and the
+    high range's to every point. Under mismatch the stack-to-replica ratio drifts by several
+    percent from 1 uA to 250 uA, and one line over both ranges misses the low range's first codes."""
+    low = [(x, y) for x, y in zip(table["ix"], table["istack"]) if x <= low_top]
+    if len(low) < 2:
+        raise MeasureError(f"fewer than two gate-drive points up to {low_top:g} A")
+    lines = {0: line_fit([x for x, _ in low], [y for _, y in low]), 1: line_fit(table["ix"], table["istack"])}
     law = gate_law_fit(table["istack"], table["vg1"])
     ladder = []
     for column in ("vg2", "vg3"):
@@ -153,7 +160,7 @@ def drive_fit(table):
                   for tap, gate, supply in zip(table[column], table["vg1"], table["vpa"])]
         ladder.append(sum(shares) / len(shares))
     worst_vg1 = max(abs(ekv_voltage(i, *law) - v) for i, v in zip(table["istack"], table["vg1"]))
-    return ratio, offset, law, ladder, worst_vg1
+    return lines, law, ladder, worst_vg1
 
 
 # DYNAMICS
@@ -207,8 +214,8 @@ def startup_delay(time, x_current, gate_foot, supply, later):
 
 ORDER = ["IREF_NOMINAL_A"] + [f"GROUP_U{group}_A" for group in range(1, UNARY_GROUPS + 1)] + [
     "GROUP_B2_A", "GROUP_B1_A", "GROUP_B0_A", "RANGE_GAIN_LOW", "RANGE_GAIN_HIGH",
-    "RANGE_OFFSET_LOW_A", "RANGE_OFFSET_HIGH_A", "STACK_RATIO", "STACK_OFFSET_A", "TAU_NS",
-    "STARTUP_NS", "VG1_THRESHOLD_V", "VG1_SLOPE_V", "VG1_SPECIFIC_A", "LADDER_R2", "LADDER_R3"]
+    "RANGE_OFFSET_LOW_A", "RANGE_OFFSET_HIGH_A", "STACK_RATIO_LOW", "STACK_OFFSET_LOW_A",
+    "STACK_RATIO_HIGH", "STACK_OFFSET_HIGH_A", "TAU_NS", "STARTUP_NS", "VG1_THRESHOLD_V", "VG1_SLOPE_V", "VG1_SPECIFIC_A", "LADDER_R2", "LADDER_R3"]
 
 
 def parameters(folder):
@@ -216,7 +223,6 @@ def parameters(folder):
     groups, zero, iref = group_currents(os.path.join(folder, "groups", "groups.txt"))
     mirror = range_fit(read_table(os.path.join(folder, "range", "points.txt"), ["range", "iin", "ix"]))
     drive = read_table(os.path.join(folder, "drive", "points.txt"), ["ix", "istack", "vg1", "vg2", "vg3", "vpa"])
-    ratio, offset, law, ladder, worst_vg1 = drive_fit(drive)
 
     header, columns = measure.read_wrdata(os.path.join(folder, "drive", "step.txt"))
     time, vectors = measure.complex_columns(header, columns)
@@ -240,7 +246,13 @@ def parameters(folder):
     values["RANGE_GAIN_HIGH"], high_offset = mirror[1]
     values["RANGE_OFFSET_LOW_A"] = low_offset + mirror[0][0] * zero
     values["RANGE_OFFSET_HIGH_A"] = high_offset + mirror[1][0] * zero
-    values["STACK_RATIO"], values["STACK_OFFSET_A"] = ratio, offset
+
+    # X current at the low range's full scale, with 5% room for the code-to-code spread
+    array_top = sum(groups.values())
+    low_top = 1.05 * (values["RANGE_GAIN_LOW"] * array_top + values["RANGE_OFFSET_LOW_A"])
+    lines, law, ladder, worst_vg1 = drive_fit(drive, low_top)
+    values["STACK_RATIO_LOW"], values["STACK_OFFSET_LOW_A"] = lines[0]
+    values["STACK_RATIO_HIGH"], values["STACK_OFFSET_HIGH_A"] = lines[1]
     values["TAU_NS"] = sum(taus) / len(taus) * 1e9
     values["STARTUP_NS"] = delay * 1e9
     values["VG1_THRESHOLD_V"], values["VG1_SLOPE_V"], values["VG1_SPECIFIC_A"] = law
@@ -272,7 +284,8 @@ FIGURES = [
     ("group_b2_ua", "GROUP_B2_A", 1e6), ("group_b1_ua", "GROUP_B1_A", 1e6), ("group_b0_ua", "GROUP_B0_A", 1e6),
     ("range_gain_low", "RANGE_GAIN_LOW", 1), ("range_gain_high", "RANGE_GAIN_HIGH", 1),
     ("range_offset_low_na", "RANGE_OFFSET_LOW_A", 1e9), ("range_offset_high_na", "RANGE_OFFSET_HIGH_A", 1e9),
-    ("stack_ratio", "STACK_RATIO", 1), ("stack_offset_ua", "STACK_OFFSET_A", 1e6),
+    ("stack_ratio_low", "STACK_RATIO_LOW", 1), ("stack_offset_low_ua", "STACK_OFFSET_LOW_A", 1e6),
+    ("stack_ratio_high", "STACK_RATIO_HIGH", 1), ("stack_offset_high_ua", "STACK_OFFSET_HIGH_A", 1e6),
     ("tau_ns", "TAU_NS", 1), ("startup_ns", "STARTUP_NS", 1),
     ("vg1_threshold_v", "VG1_THRESHOLD_V", 1), ("vg1_slope_mv", "VG1_SLOPE_V", 1e3),
     ("ladder_r2", "LADDER_R2", 1), ("ladder_r3", "LADDER_R3", 1),
