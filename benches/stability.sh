@@ -3,32 +3,12 @@ set -euo pipefail
 
 # Each AC analysis solves its own operating point, which dominates the run, so the two ranges
 # run as two ngspice processes side by side, each on one thread in its own folder.
-root=$(pwd)
+source benches/run_folder.sh
+
 pids=()
 for rangebit in 0 1; do
   folder="$SIGNOFF_DIR/range$rangebit"
-  rm -rf "$folder"
-  mkdir -p "$folder"
-
-  # SPICE SETUP
-  cat > "$folder/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( \$sourcepath '$root' )
-INIT
-
-  # DECK
-  {
-    sed -n 1p benches/stability.sp
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".param rangebit = $rangebit"
-    sed 1d benches/stability.sp
-  } > "$folder/run.sp"
-
+  prepare_run "$folder" benches/stability.sp ".param rangebit = $rangebit"
   (cd "$folder" && ngspice -b run.sp > run.log 2>&1) &
   pids+=($!)
 done

@@ -162,6 +162,15 @@ in the README, from the CI run of ebc62ba.
        stepping at most points, and the replica loop kept 4 degrees of margin at code 0.
      - ``stability`` rows; 7.2 minutes for the longest range in the CI run of ebc62ba (note on
        operating points).
+   * - 19
+     - The model's first stack law was one straight line over both ranges. Under mismatch it
+       crossed zero above the low range's code-0 current in 8, 10 and 4 of 30 samples (tt,
+       ss_cold, ff_hot), so the model held the stack at zero there and its records showed
+       low-range DNL failures of 1 LSB at code 1 that the transistors do not have.
+     - minor (records)
+     - A stack line for each range, the low one fitted to the low range's own currents; the
+       records draw joint parameter sets, which keep the correlation of ratio and offset.
+     - ``model_agreement`` row; ``make records`` (model records).
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which

@@ -4,33 +4,16 @@ set -euo pipefail
 # Block runs give the model its parameters at this corner, and the whole circuit's staircase is
 # what the model is held to. At most two ngspice processes run at once, one thread each.
 # With "blocks" as its argument only the block runs and the parameter file are made (records).
-root=$(pwd)
 mode=${1:-agreement}
 case "$mode" in
   agreement|blocks) ;;
   *) echo "usage: agreement.sh [blocks]" >&2; exit 2 ;;
 esac
 
-# Write one run folder with signoff's models and cells ahead of the deck body.
+source benches/run_folder.sh
+
 prepare() {
-  local name=$1 deck=$2
-  local folder="$SIGNOFF_DIR/$name"
-  rm -rf "$folder"
-  mkdir -p "$folder"
-  cat > "$folder/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( \$sourcepath '$root' )
-INIT
-  {
-    sed -n 1p "$deck"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed 1d "$deck"
-  } > "$folder/run.sp"
+  prepare_run "$SIGNOFF_DIR/$1" "$2"
 }
 
 run_pair() {

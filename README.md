@@ -7,7 +7,9 @@ a range mirror scales it by 4 or 16 onto the PA supply, and a replica of the sta
 turns it into a gate voltage that a two-stage buffer copies through an RC low-pass onto the input
 gate. A resistor ladder on the PA supply sets the two upper gates, and a guard holds the gates
 low until the reference current is alive. The unit current array is drawn in Magic and every
-whole-circuit testbench simulates its extracted layout.
+whole-circuit testbench simulates its extracted layout. A real-number SystemVerilog model, with
+its parameters taken from block simulations at each corner, stands in for the transistors in
+chip simulations. The datasheet is `doc/datasheet.md`.
 
 ```
  IREF ─► unit_array ─► steer_switch x10 ─► range_mirror ─X─► replica ─G─► buffer ─VB─► gate_filter ─VF─► Riso ─► VG1
@@ -100,7 +102,9 @@ The circuits are hand-written SPICE in `design/`, one block a file, joined in
 The testbenches are plain ngspice decks in `benches/`, with the three-FET stack in
 `benches/pa_stack.spice` (written by `scripts/write_pa_stack.py`) and the shared supplies,
 reference and code drivers in `benches/rig.spice`. The decoder is `rtl/thermo_decoder.sv`,
-synthesised to sky130_fd_sc_hd cells by Yosys during the build.
+synthesised to sky130_fd_sc_hd cells by Yosys during the build. The real-number model is
+`model/stack_bias.sv`, with its typical parameters in `model/stack_bias_params.svh` (written by
+`make model`); the model testbench of CI writes its own at each corner.
 
 | Command | What it does |
 |---|---|
@@ -112,15 +116,25 @@ synthesised to sky130_fd_sc_hd cells by Yosys during the build.
 | `make crossings` | runs each block's shortest testbench and the function, stack and settling testbenches at the crossings, and writes `doc/crossings.md` (outside CI) |
 | `make stability-density` | runs both loops at every code and corner at 6 and 40 points a decade (outside CI) |
 | `make inl-cause CORNER=ss_cold SAMPLE=14` | prints one mismatch sample's stack current against 64 times the replica current, code by code (outside CI) |
+| `make logic` | runs the decoder's self-checking testbench and power-up test in Icarus around the model |
+| `make flow` | takes the decoder through the stock OpenROAD flow and prints its violations and slack |
+| `make model` | remakes `model/stack_bias_params.svh` from the model's block runs at tt |
+| `make records` | runs the model's block testbenches with mismatch and 1,000 parameter draws through the model, and writes `doc/model_records.md` (outside CI; `RECORD_JOBS=3` runs three samples at a time) |
+| `make datasheet` | runs the testbenches behind the datasheet's plots and rewrites its plots and results table (outside CI, needs matplotlib) |
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice, Yosys,
-Magic, Netgen, KLayout, GNU make and Python 3, and the sky130A kit under `$PDK_ROOT`. `signoff
+Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenSTA, the OpenROAD flow scripts under
+`$FLOW_HOME`, GNU make and Python 3, and the sky130A kit under `$PDK_ROOT`. `make datasheet` also
+needs matplotlib (`python3 -m pip install matplotlib`), which CI does not use. `signoff
 run` ends with one line: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list in `signoff/pending`, which holds every row not met yet and
 every part not built yet; CI prints it.
 
 ## Documents
 
+- `doc/datasheet.md`: ports, operating conditions, every row at each corner with its view, and plots.
+- `doc/model.md` and `doc/model_records.md`: the real-number model, its parameters and its records.
+- `doc/decoder.md`: the thermometer decoder, its testbenches and its OpenROAD flow.
 - `doc/design_review.rst`: the review of the plan, the cases met since, and the runs that cover them.
 - `doc/unit_array.md`: the drawn array, its placement map and its sign-off figures.
 - `doc/crossings.md`: every block's result at the crossings.

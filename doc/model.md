@@ -22,11 +22,14 @@ The stack current follows the gain chain of the circuit, each factor measured on
 
     ISTACK = STACK_RATIO * (RANGE_GAIN * (IREF / IREF_NOMINAL_A) * sum of groups on + RANGE_OFFSET_A) + STACK_OFFSET_A
 
+where RANGE_GAIN, RANGE_OFFSET_A, STACK_RATIO and STACK_OFFSET_A take their LOW or HIGH value by
+the RANGE pin.
+
 | Parameter | Block testbench | What is measured |
 |---|---|---|
 | GROUP_U1_A to GROUP_U7_A, GROUP_B2_A to GROUP_B0_A | `dac_groups.sp` | current into the range mirror input from the array, decoder and steering switches, with the range mirror as load. A binary group is its own code against code 0, and unary group k is the step from code 8(k-1) to 8k |
 | RANGE_GAIN_LOW, RANGE_GAIN_HIGH, RANGE_OFFSET_LOW_A, RANGE_OFFSET_HIGH_A | `range_mirror.sp` | least-squares line of the X current against a test current of 0 to 15.75 uA at the mirror input, X loaded by the replica, buffer, filter, ladder, guard and stack. The DAC's own current at code 0 is added to the offset |
-| STACK_RATIO, STACK_OFFSET_A | `gate_drive.sp` | least-squares line of the stack current against a test current into X of 0.3 to 252 uA, both ranges |
+| STACK_RATIO_LOW, STACK_OFFSET_LOW_A, STACK_RATIO_HIGH, STACK_OFFSET_HIGH_A | `gate_drive.sp` | least-squares lines of the stack current against a test current into X: the low range's over 0.3 to 63 uA (up to its full-scale X current), the high range's over 0.3 to 252 uA |
 | VG1_THRESHOLD_V, VG1_SLOPE_V, VG1_SPECIFIC_A | `gate_drive.sp` | VG1 = VT + S ln(exp(sqrt(I / IS)) - 1), fitted to VG1 against the stack current at the same points |
 | LADDER_R2, LADDER_R3 | `gate_drive.sp` | (VG2 - VG1) / (VPA - VG1) and the same for VG3, averaged |
 
@@ -89,9 +92,14 @@ of ebc62ba with 30 samples of their own.
 
 ## Limits of the model
 
-- The stack current is a straight line in the X current. A gate-voltage offset between the
-  replica and the stack bends the transistors' transfer, which is the cause of their INL under
-  mismatch, and the model cannot show it. The model's INL in the model records is therefore too
-  small.
+- The stack current is a straight line in the X current, one for each range. A gate-voltage
+  offset between the replica and the stack bends the transistors' transfer, which is the cause of
+  their INL under mismatch, and a line cannot show it. The model's INL in the model records is
+  therefore too small.
+- With one line over both ranges, as first written, the line crossed zero above the low range's
+  code-0 current in 8, 10 and 4 of the 30 mismatch samples (tt, ss_cold, ff_hot), and the model
+  held the stack current at zero there. Fitted over the low range's own currents, the low line
+  follows the block runs' points within 0.5 to 0.6 LSB in every sample, against 2.1 to 2.6 LSB
+  for the single line (the gate-drive points of the records' block runs at b9643e3, refitted).
 - VG1 is fitted on nominal devices, and the settling is first order with one time constant.
 - The committed `model/stack_bias_params.svh` is the typical corner, from `make model`.
