@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-import csv
-import math
 import os
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from values_table import value_records  # noqa: E402
 
 BLOCKS = {
     "dac": "unit_array, steer_switch",
@@ -53,24 +55,8 @@ def block_of(bench):
 # VALUES
 
 def read_values(path):
-    if not os.path.isfile(path):
-        raise TableError(f"{path}: missing")
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
-            raise TableError(f"{path}: not a values table")
-        for number, record in enumerate(reader, 2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{path}:{number}: not a number: {record['value']}")
-            if math.isnan(value) or math.isinf(value):
-                raise TableError(f"{path}:{number}: not finite")
-            values[(record["row"], record["where"])] = (value, record["unit"] or "", record["netlist"])
-    if not values:
-        raise TableError(f"{path}: empty")
-    return values
+    return {(row, where): (value, unit, netlist)
+            for row, where, value, unit, netlist in value_records(path, TableError)}
 
 
 def judge(row, value):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import math
 import os
 import re
 import string
@@ -9,8 +8,10 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from datasheet_runs import CORNERS, DatasheetError, Run, fill_section  # noqa: E402
+from values_table import value_records  # noqa: E402
 
 SAMPLED = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 STATISTIC = re.compile(r"^(?P<corner>\w+), (?P<statistic>[\w/]+) of (?P<count>\d+) samples$")
@@ -77,24 +78,7 @@ def margin(row, value):
 
 def read_values(path):
     """(row, where, value, netlist) of one values.csv."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: missing")
-    records = []
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: not a values table")
-        for number, record in enumerate(reader, 2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path}:{number}: not a number: {record['value']}")
-            if math.isnan(value) or math.isinf(value):
-                raise DatasheetError(f"{path}:{number}: not finite")
-            records.append((record["row"], record["where"], value, record["netlist"]))
-    if not records:
-        raise DatasheetError(f"{path}: empty")
-    return records
+    return [(row, where, value, netlist) for row, where, value, _unit, netlist in value_records(path, DatasheetError)]
 
 
 def split_where(where):
