@@ -196,30 +196,31 @@ sign-off figures are in the unit array layout note.*
 
 ### Model and decoder
 
-Not plotted yet. The real-number SystemVerilog model's stack current against the transistors,
-code by code in both ranges, goes here with the run that made it, and so do the decoder's
-self-checking bench, its reset test in Icarus and its OpenROAD flow figures. Their rows are in
-the results table above (model agreement, decoder bench and reset, flow violations and slack).
+The real-number model (`model/stack_bias.sv`) is plotted against the transistors' staircase in
+the figures above, from the model testbench of the run named in its caption. Its parameters and
+limits are in the model note, and its records over 1,000 parameter draws are in the model
+records. The decoder's self-checking testbench, its power-up test in Icarus and its OpenROAD flow
+give the decoder rows of the results table; the decoder note describes them.
 
 ## Not covered yet
 
-- The model curve and the decoder's figures are not plotted yet.
 - The plots are taken at tt alone. Start-up, power-up, loop gain, RF isolation and the drive
   shift have rows in the table but no plot.
-- The worst mismatch sample is plotted only from a run that holds the linearity samples, which
-  `make datasheet` does not make on its own (see the figures above).
+- The worst mismatch sample and the model are plotted only from a run that holds the linearity
+  samples and the model testbench, which `make datasheet` does not make on its own.
 
 ## Regenerating
 
 `make datasheet` runs the linearity, settling and ripple testbenches at tt on nominal devices,
 one at a time on two cores (`signoff sim ... --samples 0 -j 2`), stamps each output folder with
 its commit, and then rewrites the plots under `doc/plots/` and the two marked sections of this
-file. It is not part of CI. The table and the worst-sample plot can be taken from the folders of a
-whole sign-off run once each is stamped with the commit it ran:
+file. It is not part of CI. The table, the worst-sample plot and the model plot can be taken
+from the folders of a whole sign-off run once each is stamped with the commit it ran:
 
     python3 scripts/datasheet/datasheet_runs.py stamp build/signoff/stack_bias --commit HASH signoff run signoff/stack_bias.toml
     python3 scripts/datasheet/datasheet_runs.py stamp build/signoff/unit_array --commit HASH signoff run signoff/unit_array.toml
-    make datasheet MISMATCH_RUN=build/signoff/stack_bias TABLE_RUNS="build/signoff/stack_bias build/signoff/unit_array"
+    make datasheet MISMATCH_RUN=build/signoff/stack_bias MODEL_RUN=build/signoff/stack_bias \
+        TABLE_RUNS="build/signoff/stack_bias build/signoff/unit_array"
 
 A run folder without a stamp, a missing or garbled data file, or a row that two runs both give
 stops the generators with an error.

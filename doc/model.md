@@ -84,11 +84,15 @@ computed from the parameters and were not simulated in the model.
 ## Records
 
 `make records` runs the block testbenches with 30 mismatch samples at each corner, draws 1,000
-parameter sets from their spread and runs the model once a set. The results are in the model
-records. There the model's full-scale sigma over mean with each sample's own parameters is 0.052,
-0.059 and 0.047 in the low range and 0.042, 0.046 and 0.039 in the high range (tt, ss_cold,
-ff_hot). The transistors gave 0.054, 0.063 and 0.048, and 0.036, 0.040 and 0.033, in the CI run
-of ebc62ba with 30 samples of their own.
+joint parameter sets from them and runs the model once a set. The results are in the model
+records (commit 13e8b37): no set fails a DNL row, and the model's worst |INL| is 0.17 to 0.31 LSB,
+against 0.76 to 1.43 LSB for the transistors' 30 samples, because the model's stack law is a line.
+The model's full-scale sigma over mean with each sample's own parameters is 0.067, 0.076 and
+0.059 in the low range and 0.042, 0.046 and 0.039 in the high range (tt, ss_cold, ff_hot). The
+transistors gave 0.054, 0.063 and 0.048, and 0.036, 0.040 and 0.033, in the CI run of ebc62ba
+with 30 samples of their own. We have not traced why the model's low-range spread is the
+larger. Its block testbenches draw their mismatch each on their own, so no set of the model's
+parameters comes from one circuit.
 
 ## Limits of the model
 
