@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import sys
@@ -144,6 +145,17 @@ class WorstSample(Folder):
             self.assertEqual((corner, sample), ("tt", 1 if first > second else 2))
             dnl = max(datasheet_plots.largest(errors[range_bit][0]) for range_bit in (0, 1))
             self.assertAlmostEqual(dnl, (1.45) / (1 + 0.45 / 63) - 1, places=6)
+
+    def test_largest_inl_is_picked_apart_from_dnl(self):
+        # Sample 1 has one large step, sample 2 a bow of small steps with the larger INL.
+        bow = [code * LSB + 1.5 * LSB * math.sin(math.pi * code / 63) for code in range(64)]
+        self.stamp()
+        self.point("tt_sample_1", stepped(0.45), stepped(0))
+        self.point("tt_sample_2", bow, stepped(0))
+        self.assertEqual(datasheet_plots.worst_sample(datasheet_runs.Run(self.folder))[:2], ("tt", 1))
+        corner, sample, errors = datasheet_plots.worst_sample(datasheet_runs.Run(self.folder), by="inl")
+        self.assertEqual((corner, sample), ("tt", 2))
+        self.assertAlmostEqual(datasheet_plots.largest(errors[0][1]), 1.5 * math.sin(math.pi * 31 / 63), delta=0.02)
 
     def test_run_without_samples_fails(self):
         self.stamp()

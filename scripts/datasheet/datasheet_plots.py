@@ -23,6 +23,8 @@ NOT_GIVEN = {
     "linearity_nominal": "DNL and INL on nominal devices: not plotted, as no linearity run was given.",
     "linearity_worst_sample": "DNL and INL of the worst mismatch sample: not plotted yet. It needs the linearity "
                               "samples of a whole sign-off run (`make datasheet MISMATCH_RUN=build/signoff/stack_bias`).",
+    "linearity_worst_inl_sample": "DNL and INL of the mismatch sample with the largest |INL|: not plotted yet, "
+                                  "for the same reason.",
     "settling": "Settling waveform: not plotted, as no settling run was given.",
     "ripple": "Ripple rejection against frequency: not plotted, as no ripple run was given.",
     "model": "Model against transistors: not plotted, as no model run was given.",
@@ -67,15 +69,16 @@ def largest(values):
     return max(abs(value) for value in values)
 
 
-def worst_sample(run, bench="linearity"):
-    """(corner, sample, errors) of the sample with the largest |DNL| in either range."""
+def worst_sample(run, bench="linearity", by="dnl"):
+    """(corner, sample, errors) of the sample with the largest |DNL| (or |INL|) in either range."""
+    index = {"dnl": 0, "inl": 1}[by]
     worst = None
     for corner in sorted(run.points.get(bench, {})):
         for sample in run.samples(bench, corner):
             errors = transfer_errors(read_transfer(point_folder(run, bench, corner, sample)))
-            dnl = max(largest(dnl) for dnl, _ in errors.values())
-            if worst is None or dnl > worst[0]:
-                worst = (dnl, corner, sample, errors)
+            error = max(largest(pair[index]) for pair in errors.values())
+            if worst is None or error > worst[0]:
+                worst = (error, corner, sample, errors)
     if worst is None:
         raise DatasheetError(f"{run.folder}: {bench} ran no mismatch sample")
     return worst[1:]
@@ -264,15 +267,16 @@ def figures(args):
 
     if args.mismatch:
         run = Run(args.mismatch)
-        corner, sample, errors = worst_sample(run)
-        count = len(run.samples("linearity", corner))
-        plot_errors(pyplot, errors, f"worst sample, {corner} sample {sample}",
-                    os.path.join(args.out, "linearity_worst_sample.png"))
-        figures_words = ", ".join(f"|DNL| {largest(dnl):.3f} and |INL| {largest(inl):.3f} LSB in the {label.split(',')[0]}"
-                                  for (dnl, inl), (_, label) in zip(errors.values(), RANGES))
-        captions.append(("linearity_worst_sample",
-                         f"DNL and INL of the mismatch sample with the largest |DNL| over every corner run ({figures_words})",
-                         run_words(run, "linearity", corner, f"sample {sample} of {count}")))
+        for by, name in (("dnl", "linearity_worst_sample"), ("inl", "linearity_worst_inl_sample")):
+            corner, sample, errors = worst_sample(run, by=by)
+            count = len(run.samples("linearity", corner))
+            plot_errors(pyplot, errors, f"largest |{by.upper()}|, {corner} sample {sample}",
+                        os.path.join(args.out, f"{name}.png"))
+            figures_words = ", ".join(f"|DNL| {largest(dnl):.3f} and |INL| {largest(inl):.3f} LSB in the {label.split(',')[0]}"
+                                      for (dnl, inl), (_, label) in zip(errors.values(), RANGES))
+            captions.append((name, f"DNL and INL of the mismatch sample with the largest |{by.upper()}| over every "
+                             f"corner run ({figures_words})",
+                             run_words(run, "linearity", corner, f"sample {sample} of {count}")))
 
     if args.settling:
         run = Run(args.settling)

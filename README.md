@@ -22,10 +22,12 @@ chip simulations. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from the CI run of commit ebc62ba on a clean clone (`bash .ci/run`, empty
-HOME, 8 cores). The unit array is its extracted layout in every row, and every other block is its
-schematic with estimated wire loads. Mismatch rows give the worst of 30 fixed-seed samples at each
-corner; the other rows use nominal devices.
+The figures below come from the CI run of commit 4ccb1ca on a clean clone (`bash .ci/run`, empty
+HOME, 8 cores). The unit array is its extracted layout in every transistor row, and every other
+block is its schematic with estimated wire loads. Mismatch rows give the worst of 30 fixed-seed
+samples at each corner; the other rows use nominal devices. The model row compares the
+real-number model with those transistors, and the decoder rows come from its RTL in Icarus and
+its routed layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -54,18 +56,26 @@ corner; the other rows use nominal devices.
 | Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 1068 | 261 | met |
 | Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 745 | 298 | 1211 | met |
 | Least VDS - VDSAT of a unit and its cascode at full scale (mV) | at least 50 | 157 | 146 | 163 | met |
-| Model against transistors, decoder bench and reset, decoder flow | see limits | | | | not built |
+| Model stack current against the transistors, worst code, both ranges (% of FS) | at most 2 | 0.162 | 0.181 | 0.191 | met |
+| Decoder self-checking testbench, mismatched outputs | 0 | 0 | | | met |
+| Decoder outputs unknown after power-up in Icarus | 0 | 0 | | | met |
+| Decoder flow: routing, DRC and antenna violations | 0 | 0 | | | met |
+| Decoder flow: worst slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.985 and 0.364 | | | met |
 
-The rows down to the bias current are the specification's, and the array's DNL row is the drawn
-array's own, judged by `signoff/unit_array.toml` with zero DRC errors and an LVS match. The seven
-rows after it are the project's own, from its design review. The INL rows are stretch rows and gate
+The rows down to the bias current, and the model and decoder rows at the end, are the
+specification's. The array's DNL row is the drawn array's own, judged by `signoff/unit_array.toml`
+with zero DRC errors and an LVS match. The seven rows after it are the project's own, from its
+design review. The INL rows are stretch rows and gate
 nothing: a random gate-voltage offset of about 6.5 mV sigma between the one-unit replica and the
 64-unit input FET bends the transfer, and a larger replica does not fit the bias-current row
 (design review, case 15). The power-up voltage at ff_hot is the 1.98 V analog supply itself,
 printed by signoff as 1.98. Start-up at ss_cold is 7.70 us on the drawn array against 7.48 us on
-the schematic; the aim of 7.5 us is met only on the schematic. Both planted faults were caught
-in this run, one by LVS and one by the function row. The verdicts were `SIGNOFF PASS` for the
-unit array and `SIGNOFF OPEN` for the whole DAC: everything that failed is on the pending list.
+the schematic; the aim of 7.5 us is met only on the schematic. The four planted faults were
+caught in this run: a cascode gate in the array's layout by LVS, the replica cascode on the wrong
+ladder tap and a range mirror with one high-range unit missing by the function row, and a
+thermometer threshold off by one in the decoder's RTL by its testbench. The verdicts were
+`SIGNOFF PASS` for the unit array and `SIGNOFF PASS` for the whole DAC, and the pending list is
+empty.
 
 | CI run of ebc62ba, clean clone, empty HOME | Wall time | CPU time |
 |---|---|---|

@@ -106,51 +106,47 @@ Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the ru
 |---|---|---|---|---|---|---|---|
 | Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | 2.5365 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
 | Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | 2.5365 (A) | 0.60925 (A) | 5.4985 (A) | nominal devices | schematic, unit_array extracted |
-| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
-| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | not run | not run | not run |  |  |
-| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
-| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | not run | not run | not run |  |  |
-| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0981 (B) | 4.0183 (B) | 4.2182 (B) | nominal devices | schematic, unit_array extracted |
-| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.315 (B) | 16.049 (B) | 16.729 (B) | nominal devices | schematic, unit_array extracted |
-| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | not run | not run | not run |  |  |
-| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | not run | not run | not run |  |  |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.692 (C) | 53.523 (C) | 52.533 (C) | nominal devices | schematic, unit_array extracted |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.716 (C) | 49.897 (C) | 46.566 (C) | nominal devices | schematic, unit_array extracted |
-| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.4918 (D) | 13.823 (D) | 7.2367 (D) | nominal devices | schematic, unit_array extracted |
-| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 78.653 (G) | 84.381 (G) | 72.562 (G) | nominal devices | schematic, unit_array extracted |
-| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 70.933 (G) | 73.909 (G) | 68.213 (G) | nominal devices | schematic, unit_array extracted |
-| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.0978 (E) | 7.696 (E) | 4.891 (E) | nominal devices | schematic, unit_array extracted |
-| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4378 (F) | 2.8748 (F) | 2.0116 (F) | nominal devices | schematic, unit_array extracted |
-| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.46397 (K) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
-| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | not run | not run | not run |  |  |
-| Self-checking bench of the thermometer decoder, mismatched outputs |  | at most 0 | not run | not a row corner | not a row corner |  |  |
-| Unknown outputs of the decoder from power-up in Icarus |  | at most 0 | not run | not a row corner | not a row corner |  |  |
-| Routing, DRC and antenna violations after the kit's stock flow |  | at most 0 | not run | not a row corner | not a row corner |  |  |
-| Worst slack at the slow corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
-| Worst slack at the fast corner with a 5% derate | ns | at least 0 | not run | not a row corner | not a row corner |  |  |
-| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43032 (H) | 0.42325 (H) | 0.43756 (H) | nominal devices | schematic, unit_array extracted |
-| Shift of the averaged input gate voltage under a 2.4 GHz tone of 0 dBm available at the RF input, high range full scale | mV | at most 5 | 0.2379 (I) | 2.0899 (I) | 0.5609 (I) | nominal devices | schematic, unit_array extracted |
-| Highest voltage between two terminals of any 1.8 V device: VPA first with 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (J) | 1.6211 (J) | 1.98 (J) | nominal devices | schematic, unit_array extracted |
-| Peak stack current in the same power-up cases | mA | at most 20 | 16.329 (J) | 16.073 (J) | 16.737 (J) | nominal devices | schematic, unit_array extracted |
-| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.3 (B) | 1068.2 (B) | 261.13 (B) | nominal devices | schematic, unit_array extracted |
-| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 744.86 (B) | 297.86 (B) | 1210.6 (B) | nominal devices | schematic, unit_array extracted |
-| Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (B) | 146.35 (B) | 163.42 (B) | nominal devices | schematic, unit_array extracted |
-| \|DNL\| of the array's own code currents (thermometer groups and binary units summed by code), extracted layout with mismatch, outputs held at the range mirror's input voltage | LSB | at most 0.5 | not run | not run | not run |  |  |
+| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | 0.15329 (A) | 0.20719 (A) | 0.12486 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | 0.15929 (A) | 0.20015 (A) | 0.14676 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | 0.90977 (A) | 1.1139 (A) | 0.76367 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | 1.2584 (A) | 1.4329 (A) | 1.1471 (A) | worst of 30 samples | schematic, unit_array extracted |
+| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0981 (A) | 4.0183 (A) | 4.2182 (A) | nominal devices | schematic, unit_array extracted |
+| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.315 (A) | 16.049 (A) | 16.729 (A) | nominal devices | schematic, unit_array extracted |
+| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | 0.054072 (A) | 0.062575 (A) | 0.048014 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
+| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | 0.036121 (A) | 0.040249 (A) | 0.033394 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.692 (A) | 53.523 (A) | 52.533 (A) | nominal devices | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.716 (A) | 49.897 (A) | 46.566 (A) | nominal devices | schematic, unit_array extracted |
+| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.4918 (A) | 13.823 (A) | 7.2367 (A) | nominal devices | schematic, unit_array extracted |
+| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 78.653 (A) | 84.381 (A) | 72.562 (A) | nominal devices | schematic, unit_array extracted |
+| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 70.933 (A) | 73.909 (A) | 68.213 (A) | nominal devices | schematic, unit_array extracted |
+| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.0978 (A) | 7.696 (A) | 4.891 (A) | nominal devices | schematic, unit_array extracted |
+| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4378 (A) | 2.8748 (A) | 2.0116 (A) | nominal devices | schematic, unit_array extracted |
+| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.46397 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | 0.16176 (A) | 0.18089 (A) | 0.19142 (A) | nominal devices | model |
+| Self-checking bench of the thermometer decoder, mismatched outputs |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | RTL |
+| Unknown outputs of the decoder from power-up in Icarus |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | RTL |
+| Routing, DRC and antenna violations after the kit's stock flow |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
+| Worst slack at the slow corner with a 5% derate | ns | at least 0 | 0.985 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
+| Worst slack at the fast corner with a 5% derate | ns | at least 0 | 0.3639 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
+| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43032 (A) | 0.42325 (A) | 0.43756 (A) | nominal devices | schematic, unit_array extracted |
+| Shift of the averaged input gate voltage under a 2.4 GHz tone of 0 dBm available at the RF input, high range full scale | mV | at most 5 | 0.2379 (A) | 2.0899 (A) | 0.5609 (A) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of any 1.8 V device: VPA first with 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (A) | 1.6211 (A) | 1.98 (A) | nominal devices | schematic, unit_array extracted |
+| Peak stack current in the same power-up cases | mA | at most 20 | 16.329 (A) | 16.073 (A) | 16.737 (A) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.3 (A) | 1068.2 (A) | 261.13 (A) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 744.86 (A) | 297.86 (A) | 1210.6 (A) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (A) | 146.35 (A) | 163.42 (A) | nominal devices | schematic, unit_array extracted |
+| \|DNL\| of the array's own code currents (thermometer groups and binary units summed by code), extracted layout with mismatch, outputs held at the range mirror's input voltage | LSB | at most 0.5 | 0.13414 (B) | 0.17058 (B) | 0.11384 (B) | worst of 30 samples | extracted layout |
 
 Runs:
 
-- (A) `signoff sim signoff/stack_bias.toml function --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_function_corners`, commit 3d8b8a6: function at tt nominal, ss_cold nominal, ff_hot nominal.
-- (B) `signoff sim signoff/stack_bias.toml linearity --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_linearity_corners`, commit 3d8b8a6: linearity at tt nominal, ss_cold nominal, ff_hot nominal.
-- (C) `signoff sim signoff/stack_bias.toml ripple --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_ripple_corners`, commit 3d8b8a6: ripple at tt nominal, ss_cold nominal, ff_hot nominal.
-- (D) `signoff sim signoff/stack_bias.toml stack --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_stack_corners`, commit 3d8b8a6: stack at tt nominal, ss_cold nominal, ff_hot nominal.
-- (E) `signoff sim signoff/stack_bias.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_startup_corners`, commit 3d8b8a6: startup at tt nominal, ss_cold nominal, ff_hot nominal.
-- (F) `signoff sim signoff/stack_bias.toml settling --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_settling_corners`, commit 3d8b8a6: settling at tt nominal, ss_cold nominal, ff_hot nominal.
-- (G) `signoff sim signoff/stack_bias.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/signoff/ds_stability_corners`, commit 3d8b8a6: stability at tt nominal, ss_cold nominal, ff_hot nominal.
-- (H) `signoff sim signoff/stack_bias.toml rf_isolation --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_rf_isolation_corners`, commit 3d8b8a6: rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal.
-- (I) `signoff sim signoff/stack_bias.toml drive --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_drive_corners`, commit 3d8b8a6: drive at tt nominal, ss_cold nominal, ff_hot nominal.
-- (J) `signoff sim signoff/stack_bias.toml powerup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/signoff/ds_powerup_corners`, commit 3d8b8a6: powerup at tt nominal, ss_cold nominal, ff_hot nominal.
-- (K) `signoff sim signoff/stack_bias.toml supply_current --corner tt --samples 0 -j 2 --out build/signoff/ds_supply_current_corners`, commit 3d8b8a6: supply_current at tt nominal.
+- (A) `signoff run signoff/stack_bias.toml`, commit 4ccb1ca: drive at tt nominal, ss_cold nominal, ff_hot nominal; flow at tt nominal; function at tt nominal, ss_cold nominal, ff_hot nominal; linearity at tt nominal and 30 samples, ss_cold nominal and 30 samples, ff_hot nominal and 30 samples; logic at tt nominal; model at tt nominal, ss_cold nominal, ff_hot nominal; powerup at tt nominal, ss_cold nominal, ff_hot nominal; rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal; ripple at tt nominal, ss_cold nominal, ff_hot nominal; settling at tt nominal, ss_cold nominal, ff_hot nominal; stability at tt nominal, ss_cold nominal, ff_hot nominal; stack at tt nominal, ss_cold nominal, ff_hot nominal; startup at tt nominal, ss_cold nominal, ff_hot nominal; supply_current at tt nominal.
+- (B) `signoff run signoff/unit_array.toml`, commit 4ccb1ca: array at tt 30 samples, ss_cold 30 samples, ff_hot 30 samples.
+
+Worst samples: dnl_low at tt: worst of 30 samples (sample 3); dnl_low at ss_cold: worst of 30 samples (sample 29); dnl_low at ff_hot: worst of 30 samples (sample 24); dnl_high at tt: worst of 30 samples (sample 26); dnl_high at ss_cold: worst of 30 samples (sample 26); dnl_high at ff_hot: worst of 30 samples (sample 26); inl_low at tt: worst of 30 samples (sample 26); inl_low at ss_cold: worst of 30 samples (sample 26); inl_low at ff_hot: worst of 30 samples (sample 26); inl_high at tt: worst of 30 samples (sample 26); inl_high at ss_cold: worst of 30 samples (sample 26); inl_high at ff_hot: worst of 30 samples (sample 26); array_dnl at tt: worst of 30 samples (sample 20); array_dnl at ss_cold: worst of 30 samples (sample 20); array_dnl at ff_hot: worst of 30 samples (sample 20).
 <!-- END results -->
+
+Runs (A) and (B) are the two `signoff run` commands of `bash .ci/run` (`make test`) on a clean
+clone of commit 4ccb1ca with 8 cores and an empty HOME.
 
 Notes on the results:
 
@@ -169,22 +165,34 @@ Plotted by `scripts/datasheet/datasheet_plots.py` (`make datasheet`), each from 
 
 ![Figure 1](plots/transfer.png)
 
-*Figure 1. Stack current against code in both ranges. Run: linearity, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+*Figure 1. Stack current against code in both ranges. Run: linearity, tt, nominal devices, commit 4ccb1ca, schematic, unit_array extracted.*
 
 ![Figure 2](plots/linearity_nominal.png)
 
-*Figure 2. DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range). Run: linearity, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+*Figure 2. DNL and INL on nominal devices (|DNL| 0.082 and |INL| 0.046 LSB in the low range, |DNL| 0.067 and |INL| 0.052 LSB in the high range). Run: linearity, tt, nominal devices, commit 4ccb1ca, schematic, unit_array extracted.*
 
-![Figure 3](plots/settling.png)
+![Figure 3](plots/linearity_worst_sample.png)
 
-*Figure 3. Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted). Run: settling, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+*Figure 3. DNL and INL of the mismatch sample with the largest |DNL| over every corner run (|DNL| 0.207 and |INL| 0.116 LSB in the low range, |DNL| 0.187 and |INL| 0.110 LSB in the high range). Run: linearity, ss_cold, sample 29 of 30, commit 4ccb1ca, schematic, unit_array extracted.*
 
-![Figure 4](plots/ripple.png)
+![Figure 4](plots/linearity_worst_inl_sample.png)
 
-*Figure 4. VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed. Run: ripple, tt, nominal devices, commit 97beca6, schematic, unit_array extracted.*
+*Figure 4. DNL and INL of the mismatch sample with the largest |INL| over every corner run (|DNL| 0.150 and |INL| 1.114 LSB in the low range, |DNL| 0.200 and |INL| 1.433 LSB in the high range). Run: linearity, ss_cold, sample 26 of 30, commit 4ccb1ca, schematic, unit_array extracted.*
 
-DNL and INL of the worst mismatch sample: not plotted yet. It needs the linearity samples of a whole sign-off run (`make datasheet MISMATCH_RUN=build/signoff/stack_bias`).
+![Figure 5](plots/settling.png)
+
+*Figure 5. Full-scale code step in the high range, and the error after each edge against the 1 LSB band (dashed) and the 5 us limit (dotted). Run: settling, tt, nominal devices, commit 4ccb1ca, schematic, unit_array extracted.*
+
+![Figure 6](plots/ripple.png)
+
+*Figure 6. VDDA ripple rejection at VG1 at full scale, the 1 to 100 MHz band shaded and the 30 dB limit dashed. Run: ripple, tt, nominal devices, commit 4ccb1ca, schematic, unit_array extracted.*
+
+![Figure 7](plots/model.png)
+
+*Figure 7. Real-number model against the transistors' staircase at every code, worst 0.16 % of full scale, against the 2 % limit (dashed). Run: model, tt, nominal devices, commit 4ccb1ca, model against schematic with unit_array extracted.*
 <!-- END figures -->
+
+Every figure above comes from the folders of run (A), the CI run of commit 4ccb1ca.
 
 ### Drawn unit array
 
@@ -204,8 +212,8 @@ give the decoder rows of the results table; the decoder note describes them.
 
 ## Not covered yet
 
-- The plots are taken at tt alone. Start-up, power-up, loop gain, RF isolation and the drive
-  shift have rows in the table but no plot.
+- The nominal plots are taken at tt alone. Start-up, power-up, loop gain, RF isolation and the
+  drive shift have rows in the table but no plot.
 - The worst mismatch sample and the model are plotted only from a run that holds the linearity
   samples and the model testbench, which `make datasheet` does not make on its own.
 

@@ -58,7 +58,7 @@ holds a line it cannot read.
 | Worst slack at the slow corner (ns) | at least 0 | 0.985 |
 | Worst slack at the fast corner (ns) | at least 0 | 0.364 |
 
-The results are those of the routed layout, from `signoff sim signoff/stack_bias.toml flow` on
-this branch. Both worst slacks
-are hold slacks, since a path of two or three cells is far inside the 6 ns setup budget (3.91 ns
-of setup slack at the slow corner). The whole flow takes about 30 s on two cores.
+The results are those of the routed layout, from the flow testbench of the CI run of commit
+4ccb1ca (`bash .ci/run`, clean clone). Both worst slacks are hold slacks, since a path of two or
+three cells is far inside the 6 ns setup budget (3.913 ns of setup slack at the slow corner in
+the same run). The flow testbench took 46 s of wall time in that run, with two cores of its own.

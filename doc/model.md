@@ -55,30 +55,34 @@ The `model` testbench of `signoff/stack_bias.toml` runs the four block testbench
 linearity testbench's staircase of the whole circuit (nominal devices, extracted unit array) at
 the same corner, writes its own parameter file, runs the model at every code of both ranges and
 prints `model.error_pct`, the worst difference in % of the range's full scale (4 or 16 mA).
-Figures from `signoff sim signoff/stack_bias.toml model --corner C -j 2` at commit 8bdaa64:
+Figures from the model testbench of the CI run of commit 4ccb1ca (`bash .ci/run`, clean clone,
+8 cores); the transistor figures are the whole circuit with the extracted unit array:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Model against transistors, worst code (% of FS) | 0.186 | 0.181 | 0.377 |
-| Full scale low, model / transistors (mA) | 4.094 / 4.098 | 4.025 / 4.018 | 4.203 / 4.218 |
+| Model against transistors, worst code (% of FS) | 0.162 | 0.181 | 0.191 |
+| Full scale low, model / transistors (mA) | 4.104 / 4.098 | 4.025 / 4.018 | 4.224 / 4.218 |
 | Full scale high, model / transistors (mA) | 16.34 / 16.32 | 16.08 / 16.05 | 16.76 / 16.73 |
 | DAC full scale (uA) | 15.945 | 15.850 | 16.047 |
 | RANGE_GAIN_LOW | 4.0054 | 3.9929 | 4.0159 |
 | RANGE_GAIN_HIGH | 16.008 | 15.948 | 16.053 |
 | RANGE_OFFSET_LOW_A (nA) | 302 | 321 | 328 |
 | RANGE_OFFSET_HIGH_A (nA) | 1210 | 1309 | 1283 |
-| STACK_RATIO | 63.69 | 63.28 | 64.68 |
-| STACK_OFFSET_A (uA) | 6.6 | 0.4 | 13.5 |
+| STACK_RATIO_LOW | 63.92 | 63.27 | 65.15 |
+| STACK_OFFSET_LOW_A (uA) | 1.7 | 0.5 | 3.4 |
+| STACK_RATIO_HIGH | 63.69 | 63.28 | 64.68 |
+| STACK_OFFSET_HIGH_A (uA) | 6.6 | 0.4 | 13.5 |
 | TAU_NS | 642 | 754 | 529 |
 | STARTUP_NS | 3544 | 4856 | 2439 |
 | LADDER_R2, LADDER_R3 | 0.4167, 0.8333 | 0.4167, 0.8333 | 0.4167, 0.8333 |
 
-The row model_agreement allows 2% of full scale. One corner takes about 70 CPU seconds, two
-ngspice processes at a time.
+The row model_agreement allows 2% of full scale. In that CI run the testbench's ngspice runs
+took 2.0 to 2.6 CPU-minutes a corner (read from their folders' times, on a loaded machine), two
+processes at a time.
 
 STARTUP_NS + ln(63) TAU_NS, the model's time to 1 LSB of the high-range full scale after the
 later supply, works out at 6.2, 8.0 and 4.6 us at tt, ss_cold and ff_hot. The start-up testbench
-of the transistors gave 6.10, 7.70 and 4.89 us in the CI run of ebc62ba. These times were
+of the transistors gave 6.10, 7.70 and 4.89 us in the CI run of 4ccb1ca. These times were
 computed from the parameters and were not simulated in the model.
 
 ## Records
