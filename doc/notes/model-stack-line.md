@@ -2,7 +2,7 @@
 
 The model's first stack law was one straight line of the stack current against the X current,
 fitted over the gate-drive testbench's nine points from 0.3 to 252 uA. On nominal devices it
-agreed with the transistors within 0.19 % of full scale at every corner. Under mismatch the
+agreed with the transistors within 0.38 % of full scale at every corner. Under mismatch the
 line crossed zero above the low range's code-0 X current (about 0.3 uA) in 8, 10 and 4 of the
 30 samples at tt, ss_cold and ff_hot, so the model held the stack current at zero at code 0.
 The first model records then showed 22 to 144 of 1,000 draws failing the low-range DNL row at
