@@ -77,14 +77,18 @@ thermometer threshold off by one in the decoder's RTL by its testbench. The verd
 `SIGNOFF PASS` for the unit array and `SIGNOFF PASS` for the whole DAC, and the pending list is
 empty.
 
-| CI run of ebc62ba, clean clone, empty HOME | Wall time | CPU time |
+| CI run of 4ccb1ca, clean clone, empty HOME | Wall time | CPU time |
 |---|---|---|
-| 8 cores | 14.2 min | 93.8 min |
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | 47.9 min | 91.1 min |
+| 8 cores | 14.9 min | 96.0 min |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | 48.7 min | 93.1 min |
 
-The two runs gave the same figures to every digit. The longest single ngspice run was 7.2 min
-(8 cores), one range of the stability testbench at ss_cold. The
-block testbenches at the crossings of the specification's ranges are in `doc/crossings.md`.
+CI grew from 14.2 and 47.9 min of wall time (run of ebc62ba) with the model, decoder and flow
+testbenches and the two new faults, which took CPU time from 93.8 to 96.0 min on 8 cores. On 8
+cores the wall time is set by the drive testbench (6.5 to 6.9 min a corner), which signoff starts
+after the rows of the specification, the model testbench among them.
+
+The two runs gave the same figures to every digit. The longest single ngspice run was 7.3 min
+(8 cores), one range of the stability testbench at ss_cold. The block testbenches at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 ## Ports
 
