@@ -140,9 +140,9 @@ def rejection_db(frequency, ratio, band=BAND_HZ):
 # STACK
 
 def vds_error_pct(rows):
-    """Worst |VDS - VPA/3| over the three FETs and every current, in % of VPA/3."""
+    """Worst |VDS - VPA/3| over the three FETs, every current and every choke, in % of VPA/3."""
     worst = None
-    for _current, vds1, vds2, vds3, vpa in rows:
+    for _choke, _current, vds1, vds2, vds3, vpa in rows:
         share = vpa / 3
         for vds in (vds1, vds2, vds3):
             error = abs(vds - share) / share * 100
@@ -503,9 +503,11 @@ def bench_ripple(folder):
 
 
 def bench_stack(folder):
-    rows = read_rows(os.path.join(folder, "stack.txt"), 5)
-    for current, vds1, vds2, vds3, vpa in rows:
-        print(f"{current * 1e3:6.2f} mA: VDS {vds1:.3f} {vds2:.3f} {vds3:.3f} V of {vpa:.2f} V")
+    rows = read_rows(os.path.join(folder, "stack.txt"), 6)
+    for choke, current, vds1, vds2, vds3, vpa in rows:
+        print(f"choke {choke:g} Ohm, {current * 1e3:6.2f} mA: VDS {vds1:.3f} {vds2:.3f} {vds3:.3f} V of {vpa:.2f} V")
+    for choke in sorted(set(row[0] for row in rows)):
+        print(f"choke {choke:g} Ohm: worst {vds_error_pct([row for row in rows if row[0] == choke]):.2f} %")
     figure("vds_error_pct", vds_error_pct(rows))
 
 

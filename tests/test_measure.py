@@ -138,9 +138,25 @@ class Ripple(unittest.TestCase):
 
 class Stack(unittest.TestCase):
     def test_worst_share(self):
-        rows = [[4e-3, 1.1, 1.1, 1.1, 3.3], [16e-3, 0.99, 1.1, 1.21, 3.3]]
+        rows = [[0.2, 4e-3, 1.1, 1.1, 1.1, 3.3], [0.2, 16e-3, 0.99, 1.1, 1.21, 3.3]]
         self.assertAlmostEqual(measure.vds_error_pct(rows), 10.0, places=6)
         self.assertAlmostEqual(measure.vds_error_pct(rows[::-1]), 10.0, places=6)
+
+    def test_worst_over_both_chokes(self):
+        low = [0.2, 16e-3, 0.95, 0.95, 1.10, 3.0]
+        high = [8, 16e-3, 1.0, 1.12, 0.88, 3.0]
+        self.assertAlmostEqual(measure.vds_error_pct([low, high]), 12.0, places=6)
+        self.assertAlmostEqual(measure.vds_error_pct([high, low]), 12.0, places=6)
+        high[4] = 0.96
+        self.assertAlmostEqual(measure.vds_error_pct([low, high]), 12.0, places=6)
+        self.assertAlmostEqual(measure.vds_error_pct([high, low]), 12.0, places=6)
+        high[3] = 1.04
+        self.assertAlmostEqual(measure.vds_error_pct([low, high]), 10.0, places=6)
+        self.assertAlmostEqual(measure.vds_error_pct([high, low]), 10.0, places=6)
+
+    def test_share_is_of_each_rows_supply(self):
+        rows = [[8, 4e-3, 1.32, 1.2, 1.08, 3.6]]
+        self.assertAlmostEqual(measure.vds_error_pct(rows), 10.0, places=6)
 
 
 class LoopGain(unittest.TestCase):
@@ -547,6 +563,28 @@ class BenchFolders(unittest.TestCase):
         result = self.run_bench("function")
         self.assertEqual(result.returncode, 1)
         self.assertNotIn("code_error_pct", result.stdout)
+
+    def copy_case(self, name):
+        shutil.copy(os.path.join(CASES, name, "stack.txt"), self.folder)
+
+    def test_stack_worst_over_both_chokes(self):
+        self.copy_case("stack")
+        result = self.run_bench("stack")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(self.figures(result.stdout)["vds_error_pct"], 12.0, places=4)
+        self.assertIn("choke 0.2 Ohm: worst 10.00 %", result.stdout)
+        self.assertIn("choke 8 Ohm: worst 12.00 %", result.stdout)
+
+    def test_stack_table_without_the_choke_fails(self):
+        self.copy_case("stack_five_columns")
+        result = self.run_bench("stack")
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("vds_error_pct", result.stdout)
+
+    def test_stack_table_missing_fails(self):
+        result = self.run_bench("stack")
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("vds_error_pct", result.stdout)
 
     def test_missing_folder_setting_fails(self):
         environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
