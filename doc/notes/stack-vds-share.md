@@ -8,3 +8,6 @@ sat 12 to 17% low. Their VDS is r2 (VPA - VGS), and VGS is largest at ss_cold.
 Fix: twelve equal units, five from VB to T2, five more to T3 and two to VPA, so r2 = 5/12 and
 r3 = 10/12. The worst share is now 13.8% at ss_cold and 7.2% at ff_hot (schematic, the CI run of
 de4f6a8).
+
+The ladder has since moved to twenty-four units with r3 = 21/24, once the choke's DC resistance was
+modelled apart from its RF loss (see the note on the PA choke's DC resistance).
