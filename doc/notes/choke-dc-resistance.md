@@ -88,3 +88,10 @@ ladder is 261 mV at ff_hot, as before (linearity testbench).
 With VDDA absent the guard holds VB at VSS and the stack is off, so the taps sit at r2 and r3 of
 VPA. FET2 then takes the largest voltage of the stack, 1.583 V at ff_hot against 1.500 V across
 FET1 with the twelve-unit ladder (power-up testbench). The limit for a 1.8 V device is 1.98 V.
+
+The averaged shift of VG1 under a 0 dBm drive at ss_cold rose from 2.09 to 2.46 mV, against the
+limit of 5 mV (drive testbench). Commit 0f59797 gave 2.09 mV and the new choke with the
+twelve-unit ladder 2.37 mV, so most of the rise comes with the choke model. The phase margins at
+ss_cold (84.3 degrees for the buffer, 73.9 for the replica loop), the RF loss at ss_cold and
+ff_hot (0.423 and 0.438 dB) and the ripple rejection at ff_hot (52.5 and 46.6 dB) read as in the
+CI run of 4ccb1ca.
