@@ -506,7 +506,13 @@ def bench_stack(folder):
     rows = read_rows(os.path.join(folder, "stack.txt"), 6)
     for choke, current, vds1, vds2, vds3, vpa in rows:
         print(f"choke {choke:g} Ohm, {current * 1e3:6.2f} mA: VDS {vds1:.3f} {vds2:.3f} {vds3:.3f} V of {vpa:.2f} V")
-    for choke in sorted(set(row[0] for row in rows)):
+
+    # Both ends of the choke's range, each over the same sweep
+    chokes = sorted(set(row[0] for row in rows))
+    counts = set(sum(1 for row in rows if row[0] == choke) for choke in chokes)
+    if len(chokes) < 2 or len(counts) != 1:
+        raise MeasureError(f"stack.txt: {len(rows)} rows over chokes {chokes}, expected the same sweep at each end")
+    for choke in chokes:
         print(f"choke {choke:g} Ohm: worst {vds_error_pct([row for row in rows if row[0] == choke]):.2f} %")
     figure("vds_error_pct", vds_error_pct(rows))
 

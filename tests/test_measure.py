@@ -581,6 +581,18 @@ class BenchFolders(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertNotIn("vds_error_pct", result.stdout)
 
+    def test_stack_table_with_one_choke_fails(self):
+        self.copy_case("stack_one_choke")
+        result = self.run_bench("stack")
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("vds_error_pct", result.stdout)
+
+    def test_stack_table_cut_short_fails(self):
+        self.copy_case("stack_cut_short")
+        result = self.run_bench("stack")
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("vds_error_pct", result.stdout)
+
     def test_stack_table_missing_fails(self):
         result = self.run_bench("stack")
         self.assertEqual(result.returncode, 1)
