@@ -38,6 +38,7 @@ VCODE vcode 0 PWL(0 0 8u 0 8.001u 1 16u 1 16.001u 2 24u 2 24.001u 3 32u 3 32.001
 .control
 set wr_singlescale
 set wr_vecnames
+option klu
 save i(vstack) v(vcode) @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xrange.xpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xsenses.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsenses.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsensec.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsensec.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * LOW RANGE, THEN HIGH RANGE

@@ -2,9 +2,10 @@
 
 Every operating point of the whole circuit is found by ngspice's dynamic gmin stepping, about
 1,000 to 1,200 Newton iterations a point, and none converges by direct Newton from ngspice's own
-starting point. The stability testbench solves 512 operating points a corner, because each of the
-four AC analyses of a code solves its own. The linearity testbench solves one a range and then
-runs in transient, where Newton converges in about three iterations a time step.
+starting point. The stability testbench needs 512 operating points a corner, because each of the
+four AC analyses of a code solves its own, and it now starts each of them from nodesets so that
+Newton converges directly (see the last section). The linearity testbench solves one a range and
+then runs in transient, where Newton converges in about three iterations a time step.
 
 ## Cost of each testbench
 
@@ -159,3 +160,39 @@ The stability testbench is therefore a command (`benches/stability.sh`) that run
 as two ngspice processes side by side, one thread each, in their own folders. At ss_cold each
 took about 6.5 minutes (`signoff sim signoff/stack_bias.toml stability --corner ss_cold -j 2`,
 commit 0494784), with the same margins as the single run to five digits.
+
+## Nodesets from a staircase
+
+Newton converges directly only from very near the solution. From nodesets of every circuit node
+at code 32 it converged at code 32 itself, but code 31, 33 and 36 each fell back to true gmin
+stepping. A transient staircase gets close enough: from the state 1.5 us after a step from code
+32 to 33, code 33 converged directly (ss_cold, high range, scratch copies of the testbench's
+deck). ngspice reads nodesets only when it parses a deck, and no control command changes them.
+
+The stability testbench therefore runs in two steps for each range. One ngspice run goes through
+the linearity testbench's staircase in transient and writes the state at the end of each code,
+and `benches/nodeset.py` turns it into one nodeset file a code. Each code then runs its four AC
+analyses in its own ngspice process with its own nodesets, about 1.2 s of parsing and 0.2 s an
+analysis. The nodesets leave out the nodes that only ideal sources and inductors touch (vcode,
+vrange, vpa_stack), on which KLU cannot place them, and the internal nodes of the kit's devices,
+which a deck cannot name. A nodeset changes only where Newton starts, and a point that does not
+converge from it still goes through gmin stepping, which the logs show.
+
+At ss_cold, every code's margins of both loops equal those of the previous testbench to within
+0.0006 degree, and no point needed gmin stepping or the transient fallback. Runs of
+`signoff sim signoff/stack_bias.toml stability --corner ss_cold` (schematic blocks and the
+extracted array) on a busy machine, eight ngspice processes on eight cores:
+
+| Testbench | CPU time | Wall time |
+|---|---|---|
+| stability, 512 operating points by gmin stepping (commit 0f59797) | 27.8 min | 14.1 min |
+| stability, staircase and nodesets (commit 176ebd6) | 5.0 min | 2.5 min |
+
+The same load made the old testbench 1.9 times slower than the 7.3 min a range of the CI run.
+
+The linearity testbench now uses KLU. With `--samples 3 -j 1` at ss_cold it took 2.68 CPU
+minutes for the nominal run and three samples against 3.65 with the sparse solver, on the same
+busy machine, and every figure of every run agreed to six digits. A looser time-step control
+(trtol of 20 in place of 7) saved another quarter of the time steps but moved the nominal DNL and
+INL by 0.009 LSB, so it was not kept.
+
