@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause datasheet stack logic flow model records clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause dwell datasheet stack logic flow model records clean
 
 # MAIN JOB
 all: build
@@ -105,6 +105,15 @@ stability-density: build
 inl-cause: build
 	$(SIGNOFF) sim $(RECORDS) inl_cause --corner $(CORNER) --samples $(SAMPLE) -j 2
 	@grep -A64 '^range' build/signoff/records.sim.inl_cause/spec/inl_cause/$(CORNER)_sample_$(SAMPLE)/run.log
+
+# STAIRCASE DWELL
+# Not in CI: the linearity staircase with four times the dwell at every corner and sample of
+# signoff's seeds, read at CI's dwell and at the end of each hold.
+DWELL_RUN := build/signoff/dwell
+
+dwell: build
+	$(SIGNOFF) sim $(RECORDS) dwell --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out $(DWELL_RUN)
+	$(PYTHON) benches/records/dwell_table.py $(DWELL_RUN)/spec/dwell
 
 # DATASHEET
 # Not in CI: the nominal runs behind the plots, one at a time on two cores, then the plots and the

@@ -389,6 +389,27 @@ def thin_devices(subcircuits, top):
     return found
 
 
+# The 1.8 V devices of the blocks on VPA: replica, buffer, filter, ladder, guard, the range mirror's
+# output units under their cascodes, the bias sinks that feed VPA blocks, and the stacked FETs.
+PA_SIDE_BLOCKS = ("xdut.xcore.xrep.", "xdut.xcore.xbuf.", "xdut.xcore.xfilt.", "xdut.xcore.xlad.",
+                  "xdut.xcore.xguard.", "xpa.")
+PA_SIDE_DEVICES = ("xdut.xcore.xrange.xn1", "xdut.xcore.xrange.xn2", "xdut.xcore.xrange.xn3",
+                   "xdut.xcore.xrange.xn4", "xdut.xcore.xbias.xls", "xdut.xcore.xbias.xbuf",
+                   "xdut.xcore.xbias.xpc", "xdut.xcore.xbias.xgd", "xdut.xcore.xbias.xfl")
+
+
+def pa_side(devices):
+    """The listed devices that sit on the PA supply's side; every named device must be there."""
+    names = {name for name, _ in devices}
+    missing = [name for name in PA_SIDE_DEVICES if name not in names]
+    if missing:
+        raise MeasureError(f"PA-side devices not found: {' '.join(missing)}")
+    found = [device for device in devices if device[0] in PA_SIDE_DEVICES or device[0].startswith(PA_SIDE_BLOCKS)]
+    if not any(name.startswith("xpa.") for name, _ in found):
+        raise MeasureError("no stacked FET found")
+    return found
+
+
 def device_max_voltage(devices, plot):
     """Highest voltage between any two terminals of any listed device: (volts, device, time)."""
     time = plot.get("time")
@@ -433,18 +454,24 @@ def bench_function(folder):
     figure("code_error_pct", code_error_pct(rows))
 
 
-def staircase(time, code, signal, span=0.2e-6):
-    """Mean of `signal` over the last `span` seconds that each code in the `code` wave is held."""
+def staircase(time, code, signal, span=0.2e-6, share=1.0):
+    """Mean of `signal` over `span` seconds ending at `share` of the time that each code is held."""
     if not len(time) == len(code) == len(signal):
         raise MeasureError("waveforms differ in length")
+    if not 0 < share <= 1:
+        raise MeasureError(f"read at {share} of the hold")
     levels = [int(round(value)) for value in code]
-    ends = {}
+    starts, ends = {levels[0]: time[0]}, {}
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             ends[levels[index - 1]] = time[index - 1]
+            starts[levels[index]] = time[index]
     ends[levels[-1]] = time[-1]
     means = {}
-    for level, stop in ends.items():
+    for level, end in ends.items():
+        stop = starts[level] + share * (end - starts[level])
+        if stop - span < starts[level]:
+            raise MeasureError(f"code {level}: held too briefly to read")
         t, values = window(time, signal, stop - span, stop)
         if len(values) < 2:
             raise MeasureError(f"code {level}: too few samples in its window")
@@ -489,6 +516,48 @@ def bench_linearity(folder):
     figure("mc_margin_mv", worst["mc"] * 1e3)
     figure("pcas_margin_mv", worst["pcas"] * 1e3)
     figure("array_margin_mv", min(worst["unit"], worst["cascode"]) * 1e3)
+
+
+DWELL_READS = (0.25, 0.5, 0.75, 1.0)
+
+
+def dwell_changes(short, long):
+    """Changes from the short read to the long one: (|DNL|, |INL| in LSB, full scale in %, worst code's DNL)."""
+    dnl_short, inl_short = transfer_errors(short)
+    dnl_long, inl_long = transfer_errors(long)
+    dnl = max(abs(value) for value in dnl_long) - max(abs(value) for value in dnl_short)
+    inl = max(abs(value) for value in inl_long) - max(abs(value) for value in inl_short)
+    full_scale = (long[-1] / short[-1] - 1) * 100
+    code = max(abs(b - a) for a, b in zip(dnl_short, dnl_long))
+    return dnl, inl, full_scale, code
+
+
+def bench_dwell(folder):
+    """One long staircase a range, read at a quarter of each hold (CI's dwell) and at its end."""
+    for range_bit, label in ((0, "low"), (1, "high")):
+        header, columns = read_wrdata(os.path.join(folder, f"dwell_{range_bit}.txt"))
+        time, vectors = complex_columns(header, columns)
+        if "code" not in vectors or "istack" not in vectors:
+            raise MeasureError(f"dwell_{range_bit}.txt: code or istack missing")
+        reads = [by_code(staircase(time, vectors["code"], vectors["istack"], share=share), CODES + 1)
+                 for share in DWELL_READS]
+        for share, currents in zip(DWELL_READS, reads):
+            dnl, inl = linearity(currents)
+            print(f"{label} range, read at {share:.2f} of the hold: |DNL| {dnl:.4f} LSB, |INL| {inl:.4f} LSB, "
+                  f"full scale {currents[-1] * 1e3:.5f} mA")
+        dnl_short, inl_short = linearity(reads[0])
+        dnl_long, inl_long = linearity(reads[-1])
+        dnl, inl, full_scale, code = dwell_changes(reads[0], reads[-1])
+        figure(f"dnl_{label}_short_lsb", dnl_short)
+        figure(f"dnl_{label}_long_lsb", dnl_long)
+        figure(f"inl_{label}_short_lsb", inl_short)
+        figure(f"inl_{label}_long_lsb", inl_long)
+        figure(f"fs_{label}_short_ma", reads[0][-1] * 1e3)
+        figure(f"fs_{label}_long_ma", reads[-1][-1] * 1e3)
+        figure(f"dnl_{label}_shift_lsb", abs(dnl))
+        figure(f"inl_{label}_shift_lsb", abs(inl))
+        figure(f"fs_{label}_shift_pct", abs(full_scale))
+        figure(f"dnl_{label}_code_shift_lsb", code)
 
 
 def bench_ripple(folder):
@@ -622,9 +691,11 @@ def bench_settling(folder):
     figure("settle_us", worst * 1e6)
 
 
-def bench_startup(folder):
+def bench_startup(folder, root):
+    devices = ip_devices(folder, root)
+    pa_devices = pa_side(devices)
     cases = read_rows(os.path.join(folder, "cases.txt"), 4)
-    worst = None
+    worst = worst_voltage = worst_pa = None
     for number, up_time, stop, range_bit in cases:
         header, columns = read_wrdata(os.path.join(folder, f"startup_{int(number)}.txt"))
         time, vectors = complex_columns(header, columns)
@@ -636,54 +707,83 @@ def bench_startup(folder):
         settle = settle_time(t, i, up_time, band)
         print(f"case {int(number)}: {settle * 1e6:.3f} us after the later supply is up, final {i[-1] * 1e3:.3f} mA")
         worst = settle if worst is None else max(worst, settle)
+        volts, pa_volts = device_voltages(f"case {int(number)}", read_raw(os.path.join(folder, f"startup_{int(number)}.raw"))[-1],
+                                          devices, pa_devices)
+        worst_voltage = volts if worst_voltage is None else max(worst_voltage, volts)
+        worst_pa = pa_volts if worst_pa is None else max(worst_pa, pa_volts)
     figure("settle_us", worst * 1e6)
+    figure("device_max_v", worst_voltage)
+    figure("pa_device_max_v", worst_pa)
+
+
+def ip_devices(folder, root):
+    """The IP's 1.8 V devices and the stack's; the testbench's own code drivers are left out."""
+    lines = spice_lines(os.path.join(folder, "run.sp"), root)
+    subcircuits, top = parse_netlist(lines)
+    return [device for device in thin_devices(subcircuits, top) if device[0].startswith(("xdut.", "xpa."))]
+
+
+def device_voltages(name, plot, devices, pa_devices):
+    """Print one case's worst device voltages and return (all devices, PA side)."""
+    volts, device, at = device_max_voltage(devices, plot)
+    pa_volts, pa_device, pa_at = device_max_voltage(pa_devices, plot)
+    print(f"{name}: {volts:.4f} V across {device} at {at * 1e6:.1f} us; PA side {pa_volts:.4f} V across "
+          f"{pa_device} at {pa_at * 1e6:.1f} us")
+    return volts, pa_volts
 
 
 def bench_powerup(folder, root):
-    lines = spice_lines(os.path.join(folder, "run.sp"), root)
-    subcircuits, top = parse_netlist(lines)
-    # The IP and the stack it drives; the testbench's own code drivers are left out.
-    devices = [device for device in thin_devices(subcircuits, top) if device[0].startswith(("xdut.", "xpa."))]
+    devices = ip_devices(folder, root)
+    pa_devices = pa_side(devices)
     cases = read_named(os.path.join(folder, "cases.txt"))
-    worst_voltage = worst_current = None
+    worst_voltage = worst_pa = worst_current = None
     for name, _ in cases:
         plots = read_raw(os.path.join(folder, f"{name}.raw"))
         plot = plots[-1]
-        volts, device, at = device_max_voltage(devices, plot)
+        volts, pa_volts = device_voltages(name, plot, devices, pa_devices)
         current = plot.get("i(vstack)") or plot.get("vstack#branch")
         if current is None:
             raise MeasureError(f"{name}: stack current not saved")
         peak = max(abs(value) for value in current)
-        print(f"{name}: {volts:.3f} V across {device} at {at * 1e6:.1f} us; stack peak {peak * 1e3:.3f} mA; {len(devices)} devices")
+        print(f"{name}: stack peak {peak * 1e3:.3f} mA; {len(devices)} devices, {len(pa_devices)} on the PA side")
         worst_voltage = volts if worst_voltage is None else max(worst_voltage, volts)
+        worst_pa = pa_volts if worst_pa is None else max(worst_pa, pa_volts)
         worst_current = peak if worst_current is None else max(worst_current, peak)
     figure("device_max_v", worst_voltage)
+    figure("pa_device_max_v", worst_pa)
     figure("stack_peak_ma", worst_current * 1e3)
 
 
 BENCHES = {
     "function": bench_function,
     "linearity": bench_linearity,
+    "dwell": bench_dwell,
     "ripple": bench_ripple,
     "stack": bench_stack,
     "stability": bench_stability,
     "stability_density": bench_stability_density,
     "settling": bench_settling,
+}
+
+# Benches whose post-processing also reads the deck's netlist.
+NETLIST_BENCHES = {
+    "powerup": bench_powerup,
     "startup": bench_startup,
 }
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in list(BENCHES) + ["powerup"]:
-        print(f"usage: measure.py {{{'|'.join(list(BENCHES) + ['powerup'])}}}", file=sys.stderr)
+    names = list(BENCHES) + list(NETLIST_BENCHES)
+    if len(argv) != 2 or argv[1] not in names:
+        print(f"usage: measure.py {{{'|'.join(names)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        if argv[1] == "powerup":
-            bench_powerup(folder, os.environ.get("ROOT", os.getcwd()))
+        if argv[1] in NETLIST_BENCHES:
+            NETLIST_BENCHES[argv[1]](folder, os.environ.get("ROOT", os.getcwd()))
         else:
             BENCHES[argv[1]](folder)
     except MeasureError as error:

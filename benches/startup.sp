@@ -14,15 +14,16 @@ VRANGE vrange 0 DC 0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vstack)
 echo "" > cases.txt
 
 * CASES
-* The later supply is up 8 us after zero; each run goes on for 30 us after it.
+* The later supply is up 8 us after zero; each run goes on for 30 us after it. Every node is kept,
+* because the post-processing also reads the voltage across each 1.8 V device.
 * 1 VDDA first, low range code 2
 tran 10n 38u
 let istack = i(vstack)
 wrdata startup_1.txt istack
+write startup_1.raw
 echo "1 8e-6 3.8e-5 0" >> cases.txt
 
 * 2 VPA first, low range code 2
@@ -32,6 +33,7 @@ reset
 tran 10n 38u
 let istack = i(vstack)
 wrdata startup_2.txt istack
+write startup_2.raw
 echo "2 8e-6 3.8e-5 0" >> cases.txt
 
 * 3 VPA first, high range code 63
@@ -40,6 +42,7 @@ alter vrange dc = 1
 tran 10n 38u
 let istack = i(vstack)
 wrdata startup_3.txt istack
+write startup_3.raw
 echo "3 8e-6 3.8e-5 1" >> cases.txt
 
 * 4 VDDA first, high range code 63
@@ -51,6 +54,7 @@ alter vrange dc = 1
 tran 10n 38u
 let istack = i(vstack)
 wrdata startup_4.txt istack
+write startup_4.raw
 echo "4 8e-6 3.8e-5 1" >> cases.txt
 .endc
 .end

@@ -115,6 +115,45 @@ class StaticTransfer(unittest.TestCase):
         for got, want in zip(measure.by_code(means, 4), [0.0, 1.0, 3.0, 2.0]):
             self.assertAlmostEqual(got, want, delta=1e-6)
 
+    def test_staircase_read_early_in_each_hold(self):
+        # Each code settles with a 1 us time constant; a read at a quarter of a 4 us hold sees
+        # 1 - exp(-1) of the step, one at the end 1 - exp(-4).
+        time, code, signal = [], [], []
+        for level in range(3):
+            for step in range(400):
+                t = level * 4e-6 + step * 0.01e-6
+                time.append(t)
+                code.append(float(level))
+                previous = level - 1 if level else 0
+                signal.append(level - (level - previous) * math.exp(-(t - level * 4e-6) / 1e-6))
+        early = measure.staircase(time, code, signal, span=0.02e-6, share=0.25)
+        late = measure.staircase(time, code, signal, span=0.02e-6)
+        self.assertAlmostEqual(early[1], 1 - math.exp(-0.99), delta=0.01)
+        self.assertAlmostEqual(late[1], 1 - math.exp(-3.98), delta=0.01)
+        self.assertAlmostEqual(early[0], 0.0)
+
+    def test_dwell_changes_known_answer(self):
+        # The long read is 1 % higher throughout, with code 40 a further 0.2 LSB up.
+        short = [code * 1e-4 for code in range(64)]
+        long = [code * 1.01e-4 for code in range(64)]
+        long[40] += 0.2 * 1.01e-4
+        dnl, inl, full_scale, code = measure.dwell_changes(short, long)
+        self.assertAlmostEqual(dnl, 0.2)
+        self.assertAlmostEqual(inl, 0.2)
+        self.assertAlmostEqual(full_scale, 1.0)
+        self.assertAlmostEqual(code, 0.2)
+        back = measure.dwell_changes(long, short)
+        self.assertAlmostEqual(back[0], -0.2)
+        self.assertAlmostEqual(back[1], -0.2)
+        self.assertAlmostEqual(back[2], (1 / 1.01 - 1) * 100)
+        self.assertAlmostEqual(back[3], 0.2)
+
+    def test_read_outside_the_hold_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.staircase([0.0, 1e-6, 2e-6], [0.0, 0.0, 0.0], [0.0, 1.0, 2.0], share=0)
+        with self.assertRaises(measure.MeasureError):
+            measure.staircase([0.0, 1e-6, 2e-6], [0.0, 0.0, 0.0], [0.0, 1.0, 2.0], share=0.05)
+
     def test_missing_code_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.by_code({0: 0.0, 2: 1.0}, 3)
@@ -477,6 +516,26 @@ class Netlists(unittest.TestCase):
         self.assertEqual((volts, device, at), (3.0, "m1", 2e-6))
         volts_reversed, device_reversed, _ = measure.device_max_voltage(devices[::-1], plot)
         self.assertEqual((volts_reversed, device_reversed), (3.0, "m1"))
+
+    def test_pa_side_selection(self):
+        devices = [(name, ["a", "b"]) for name in measure.PA_SIDE_DEVICES]
+        devices += [("xdut.xcore.xrep.xmc", ["x", "d"]), ("xpa.xf1", ["d1", "0"]),
+                    ("xdut.xcore.xrange.xni", ["ni", "0"]), ("xdut.xcore.xbias.xbs", ["pm", "0"]),
+                    ("xdut.xcore.xdec.x1.x2", ["y", "0"])]
+        names = [name for name, _ in measure.pa_side(devices)]
+        self.assertIn("xdut.xcore.xrep.xmc", names)
+        self.assertIn("xpa.xf1", names)
+        self.assertIn("xdut.xcore.xbias.xfl", names)
+        for name in ("xdut.xcore.xrange.xni", "xdut.xcore.xbias.xbs", "xdut.xcore.xdec.x1.x2"):
+            self.assertNotIn(name, names)
+        self.assertEqual(len(names), len(measure.PA_SIDE_DEVICES) + 2)
+
+    def test_pa_side_needs_every_named_device(self):
+        devices = [(name, ["a", "b"]) for name in measure.PA_SIDE_DEVICES[1:]] + [("xpa.xf1", ["d1", "0"])]
+        with self.assertRaises(measure.MeasureError):
+            measure.pa_side(devices)
+        with self.assertRaises(measure.MeasureError):
+            measure.pa_side([(name, ["a", "b"]) for name in measure.PA_SIDE_DEVICES])
 
     def test_raw_cut_short_fails(self):
         path = os.path.join(self.folder, "run.raw")
