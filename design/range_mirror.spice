@@ -20,6 +20,7 @@ xka IN pm kas VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.
 xrka VDDA kas VSS sky130_fd_pr__res_high_po w=0.35 l=995 ; 1 MOhm of degeneration for a fraction of the 1 uA diode current
 xbc vcn vcn nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 mult=4 m=4 ; output cascode density at full scale
 xbt nb vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4 ; triode, main VDS 0.24 to 0.37 V
+xcnb nb VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, takes the channel charge of xbt when vcn rises at start-up
 xcvcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, holds the cascode gate through an input step
 
 * HIGH RANGE CASCODE SWITCH
