@@ -707,8 +707,8 @@ def bench_startup(folder, root):
         settle = settle_time(t, i, up_time, band)
         print(f"case {int(number)}: {settle * 1e6:.3f} us after the later supply is up, final {i[-1] * 1e3:.3f} mA")
         worst = settle if worst is None else max(worst, settle)
-        volts, pa_volts = device_voltages(f"case {int(number)}", read_raw(os.path.join(folder, f"startup_{int(number)}.raw"))[-1],
-                                          devices, pa_devices)
+        plot = read_raw(os.path.join(folder, f"startup_{int(number)}.raw"))[-1]
+        volts, pa_volts = device_voltages(f"case {int(number)}", plot, devices, pa_devices)
         worst_voltage = volts if worst_voltage is None else max(worst_voltage, volts)
         worst_pa = pa_volts if worst_pa is None else max(worst_pa, pa_volts)
     figure("settle_us", worst * 1e6)
