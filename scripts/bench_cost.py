@@ -135,7 +135,9 @@ def main(argv):
     sampler = commands.add_parser("sample", help="record every process working under FOLDER once a second")
     sampler.add_argument("folder")
     sampler.add_argument("out")
-    sampler.add_argument("--interval", type=float, default=1.0)
+    # The stability testbench runs 128 ngspice processes of about 2 s a corner, and each loses up
+    # to one interval of CPU time after its last reading, so the default interval is short.
+    sampler.add_argument("--interval", type=float, default=0.2, help="seconds between readings")
     sampler.add_argument("--while-pid", type=int, default=0, help="stop once this process has ended")
     tabler = commands.add_parser("table", help="sum the recorded CPU time per testbench")
     tabler.add_argument("samples")
