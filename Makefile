@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 SC_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DECODER := build/decoder/thermo_decoder.spice
 
-.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density inl-cause datasheet stack logic flow model records clean
+.PHONY: all build decoder layout picture test unit signoff pending blocks crossings stability-density drive-record inl-cause datasheet stack logic flow model records clean
 
 # MAIN JOB
 all: build
@@ -99,6 +99,17 @@ crossings: build
 # Not in CI: loop margins at 6 and 40 points a decade, every code, every corner.
 stability-density: build
 	$(SIGNOFF) sim $(BLOCKS) stability_density --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+# DRIVE RECORD
+# Not in CI: both ranges at 0 and +3 dBm at every corner, each read over CI's window and 1.2 us
+# later, written to doc/drive_record.md. Each corner runs two ngspice processes at a time.
+DRIVE_RECORD := build/signoff/drive_record
+DRIVE_CORNERS ?= tt,ss_cold,ff_hot
+
+drive-record: build
+	$(SIGNOFF) sim benches/drive_record.toml drive_record --corner $(DRIVE_CORNERS) -j 1 --out $(DRIVE_RECORD)
+	COMMIT="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches || echo ' with local changes')" \
+	  $(PYTHON) benches/drive_record.py doc $(DRIVE_RECORD)/spec/drive_record $(DRIVE_CORNERS) doc/drive_record.md
 
 # RECORDS
 # A run is one sample and sample N takes seed N, so this runs samples 1 to SAMPLE and prints the last.

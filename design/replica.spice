@@ -1,4 +1,4 @@
-.subckt replica X XFB G D T2 IFL VPA VSS
+.subckt replica X XFB G D SF T2 IFL DNW VPA VSS
 
 * REPLICA AND CASCODE
 XMR D G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one stack unit, so corner shift and density match FET1
@@ -9,6 +9,12 @@ XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, dominant pole of the loo
 XMLS VPA XFB SF SF sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower in its own p-well, body on source; 20 uA at Vov near 0.2 V
 XRS SF G VSS sky130_fd_pr__res_high_po w=1 l=63.4 $ 21 kOhm, 0.42 V of shift at 20 uA, centres VLS in its window
 XCB SF G sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass, keeps the follower pole off the loop
+
+* DEEP N-WELL
+* MC and the follower sit in isolated p-wells of one deep n-well. Its tie is filtered from VPA, because
+* VPA carries the PA's 2.4 GHz ripple and the p-well junctions would couple it into D and SF.
+XRDN VPA DNW VSS sky130_fd_pr__res_high_po w=0.35 l=99 $ 100 kOhm, carries only junction leakage
+XCDN DNW VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, corner near 1.6 MHz
 
 * FLOOR ON X
 * Eight more stack units on G take their current out of the IFL reference at N. Only the part of

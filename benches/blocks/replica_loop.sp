@@ -1,4 +1,6 @@
 * Replica loop with ideal stand-ins for the range mirror, the bias sinks and the buffer
+.include design/stack_bias.spice
+
 VPA_SRC vpa 0 {vpa}
 IX vpa x DC 252u
 ILS g 0 20u
@@ -6,7 +8,8 @@ IFL ifl 0 0.5u
 BT2 t2 0 V = v(g) + 5/12*(v(vpa) - v(g))
 VPROBE xfb x DC 0 AC 0
 IPROBE 0 x DC 0 AC 0
-XREP x xfb g d t2 ifl vpa 0 replica
+XREP x xfb g d sf t2 ifl dnw vpa 0 replica
+XWELLS d sf dnw 0 replica_wells
 
 .control
 set wr_singlescale

@@ -1,5 +1,6 @@
 * Stack current, gate voltages and settling against a test current into X
 
+.include design/stack_bias.spice
 .include benches/pa_stack.spice
 
 * SUPPLIES AND REFERENCE
@@ -22,7 +23,8 @@ XBIAS ab g ibuf vpa igd ifl vdda vpa 0 bias_mirrors
 IX vpa x PWL(0 0.3u 2u 0.3u 2.001u 252u 12u 252u 12.001u 0.3u 22u 0.3u)
 
 * GATE DRIVE AS IN THE CIRCUIT
-XREP x x g d t2 ifl vpa 0 replica
+XREP x x g d sf t2 ifl dnw vpa 0 replica
+XWELLS d sf dnw 0 replica_wells
 XBUF g vb vb ibuf vpa 0 buffer
 XFILT vb vf vg1 0 gate_filter
 XLAD vpa vb t2 t3 vg2 vg3 0 gate_ladder

@@ -1,5 +1,6 @@
 * Range mirror gain and offset in both ranges against a test current at its input
 
+.include design/stack_bias.spice
 .include benches/pa_stack.spice
 
 * SUPPLIES AND REFERENCE
@@ -21,7 +22,8 @@ XRANGE in range xm ar ipc vdda vpa 0 range_mirror
 VXM xm x 0
 
 * X LOADED AS IN THE CIRCUIT
-XREP x x g d t2 ifl vpa 0 replica
+XREP x x g d sf t2 ifl dnw vpa 0 replica
+XWELLS d sf dnw 0 replica_wells
 XBUF g vb vb ibuf vpa 0 buffer
 XFILT vb vf vg1 0 gate_filter
 XLAD vpa vb t2 t3 vg2 vg3 0 gate_ladder

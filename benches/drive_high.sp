@@ -1,4 +1,4 @@
-* Input gate bias under a 2.4 GHz drive of 0 dBm available, high range full scale
+* Input gate bias under a 2.4 GHz drive of +3 dBm available, high range full scale
 .include design/stack_bias.spice
 .include benches/pa_stack.spice
 .include benches/rig.spice
@@ -14,17 +14,15 @@ VRANGE vrange 0 DC 1
 save v(vg1)
 
 * TONE
-* 0.632 V of source EMF into the rig's 50 Ohm is 0 dBm available. It starts at 10 ns, after the
+* 0.8934 V of source EMF into the rig's 50 Ohm is +3 dBm available. It starts at 10 ns, after the
 * undriven gate is read from the operating point onward.
-alter @vrf[sin] = [ 0 0.6325 2.4e9 10e-9 ]
+alter @vrf[sin] = [ 0 0.8934 2.4e9 10e-9 ]
 
-* The step is a fortieth of the RF period. At a twentieth, the integration's charge error on the stack's
-* gate ran through Riso and added up to 6 mV to the average of VG1 at ss_cold.
+* The step is a fortieth of the RF period. At a twentieth, the integration's charge error on the
+* stack's gate ran through Riso and added up to 6 mV to the average of VG1 at ss_cold.
 tran 10p 1.2u 0 10p
 
 * GATE AVERAGES
-* The driven average spans the last 240 RF periods, over two time constants of the gate filter at
-* ss_cold after the tone starts.
 meas tran idle avg v(vg1) from=0 to=10n
 meas tran driven avg v(vg1) from=1.1u to=1.2u
 let change = 1000*(driven - idle)
