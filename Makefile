@@ -101,7 +101,7 @@ stability-density: build
 	$(SIGNOFF) sim $(BLOCKS) stability_density --corner tt,ss_cold,ff_hot -j $(JOBS)
 
 # DRIVE RECORD
-# Not in CI: both ranges at 0 and +3 dBm at every corner, each read over CI's window and 1.2 us
+# Not in CI: both ranges at 0 and +3 dBm at every corner, each read over CI's window and 1 us
 # later, written to doc/drive_record.md. Each corner runs two ngspice processes at a time.
 DRIVE_RECORD := build/signoff/drive_record
 DRIVE_CORNERS ?= tt,ss_cold,ff_hot

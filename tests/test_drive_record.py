@@ -26,11 +26,11 @@ class RecordDeck(unittest.TestCase):
         text, window, later = drive_record.record_deck(read("deck.sp"), 0)
         self.assertAlmostEqual(window[0], 1.1e-6)
         self.assertAlmostEqual(window[1], 1.2e-6)
-        self.assertAlmostEqual(later[0], 2.3e-6)
-        self.assertAlmostEqual(later[1], 2.4e-6)
+        self.assertAlmostEqual(later[0], 2.1e-6)
+        self.assertAlmostEqual(later[1], 2.2e-6)
         self.assertIn("alter @vrf[sin] = [ 0 0.6325 2.4e9 10e-9 ]", text)
-        self.assertIn("tran 10p 2.4e-06 0 10p", text)
-        self.assertIn("meas tran later avg v(vg1) from=2.3e-06 to=2.4e-06", text)
+        self.assertIn("tran 10p 2.2e-06 0 10p", text)
+        self.assertIn("meas tran later avg v(xdut.vb) from=2.1e-06 to=2.2e-06", text)
         self.assertLess(text.index("later_change_mv"), text.index(".endc"))
 
     def test_window_outside_run(self):

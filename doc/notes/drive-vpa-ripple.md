@@ -44,3 +44,6 @@ At a step of a twentieth of the RF period the average of VG1 rose by up to 6 mV 
 trapezoidal integration, and by more with gear. The charge error on the stack's gate capacitance
 flows as a direct current through Riso. At a fortieth and an eightieth of the period VG1 agreed
 within 0.02 mV after 0.8 us, so the testbench steps at 10 ps.
+
+At +3 dBm the 10 ps step is no longer enough, and the drive testbenches now step at 5 ps and read
+VB (note "Gate bias under +3 dBm: the shift was the integrator's").
