@@ -54,3 +54,20 @@ other ngspice runs, where the old 10 ps deck took 939 s for 1.2 us with the spar
 6.5 to 6.9 minutes on an idle machine. The new deck took 706 s at ss_cold, so we expect about 5
 minutes on an idle machine, not the 3 minutes that we aimed at. Halving the step doubles the cost
 of each microsecond, and KLU and the shorter run win back only part of it.
+
+## Results
+
+`signoff sim signoff/stack_bias.toml drive_low` and `drive_high` at each corner (schematic with
+the extracted unit array, commit de4534d), shift of VB's average over 0.7 to 0.8 us, with VG1's
+raw average beside it:
+
+| Corner | Range | VB shift (mV) | VG1 raw (mV) | Across Riso (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| ss_cold | low | -0.66 | -3.67 | -1.10 | 723 |
+| ss_cold | high | -1.48 | +0.69 | +0.96 | 706 |
+| ff_hot | low | -0.61 | -0.27 | +0.15 | 718 |
+| ff_hot | high | -1.08 | +0.28 | +0.49 | 674 |
+
+The step check (5 against 2.5 ps) and the long run were made in the low range at ss_cold only.
+`make drive-record` was not run, so the 0 dBm cases and the later windows of the other cases are
+not recorded yet.

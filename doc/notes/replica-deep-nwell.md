@@ -38,7 +38,7 @@ sidewall with a token area, because the kit's series resistance broke the replic
 point at full area (note "Well diodes drew a microamp from the replica's drain").
 
 Units were checked in `benches/blocks/dnw_junction.sp` (`make blocks BENCH=dnw_junction`,
-schematic, commit 0f59797 with this change) with a 1 V AC drive at 1 MHz and zero bias. Area is in
+schematic, commit af9eaa7) with a 1 V AC drive at 1 MHz and zero bias. Area is in
 um2 and edge in um, despite the kit's scale option. At tt the hand values from the kit's cj of
 0.389 fF/um2 times its tt factor of 0.982, and from cjsw of 0.374 fF/um (pw2dn) and 0.0785 fF/um2
 and 0.817 fF/um (ps2dn), agree with the simulation:
@@ -65,7 +65,7 @@ low-range code 1 (about 1 uA), and the 67 pA through the 100 kOhm tie drops 7 uV
 
 ## Effect on the rows
 
-Schematic runs with the junctions in, this branch (base commit 0f59797):
+Schematic runs with the junctions in, commit af9eaa7:
 
 | Testbench | Corner | Before | With the deep n-well |
 |---|---|---|---|
@@ -74,10 +74,15 @@ Schematic runs with the junctions in, this branch (base commit 0f59797):
 | replica_loop, replica current at low-range code 1 (uA) | tt | 1.000 | 1.000 |
 | replica_loop, MC margin at high-range full scale (mV) | tt | 1084 | 1084 |
 
+The drive rows now read a different figure (note "Gate bias under +3 dBm: the shift was the
+integrator's"), so they have no before column. With the junctions in, `signoff sim
+signoff/stack_bias.toml drive_low` and `drive_high` at ss_cold read VB's average shift as -0.66 mV
+(low range) and -1.48 mV (high range) under +3 dBm, against 5 mV.
+
 The stability figures come from `signoff sim signoff/stack_bias.toml stability --corner ss_cold`
 and the "before" column from the CI run of 4ccb1ca. No operating point of the stability run fell
 back to a transient. The run took 25.8 CPU-minutes (two processes of about 12.9 minutes) on a
 machine shared with six other ngspice runs, against about 6.5 minutes a process on an idle machine
-before. A stability run of another worktree without the junctions took as long at the same time,
-so we read the growth as load, not as a cost of the junctions. The stability testbench was not run
+before. Another worktree's stability run without the junctions, running at the same time, gained
+CPU time at the same rate, so we read the growth as load rather than a cost of the junctions. The stability testbench was not run
 at tt or ff_hot with the junctions in.
