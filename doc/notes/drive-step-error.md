@@ -63,6 +63,8 @@ raw average beside it:
 
 | Corner | Range | VB shift (mV) | VG1 raw (mV) | Across Riso (mV) | CPU (s) |
 |---|---|---|---|---|---|
+| tt | low | -0.65 | -0.26 | +0.24 | 718 |
+| tt | high | -0.82 | +3.01 | +1.56 | 703 |
 | ss_cold | low | -0.66 | -3.67 | -1.10 | 723 |
 | ss_cold | high | -1.48 | +0.69 | +0.96 | 706 |
 | ff_hot | low | -0.61 | -0.27 | +0.15 | 718 |
