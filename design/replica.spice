@@ -2,8 +2,17 @@
 
 * REPLICA AND CASCODE
 XMR D G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one stack unit, so corner shift and density match FET1
-XMC X T2 D D sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one FET2 unit on tap T2, holds D at FET1's drain voltage
+XMC MCD T2 D D sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one FET2 unit on tap T2, holds D at FET1's drain voltage
+XMT X VPF MCD VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ body on VSS for a high threshold; w keeps its triode drop near 0.1 V at ff_hot full scale
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, dominant pole of the loop at X
+
+* CASCODE GUARD
+* At power-up the range mirror can drive X toward VPA before the loop holds it, while D still sits
+* low on a low T2. The thick cascode XMT holds MC's drain at least 1.4 V under VPA, so MC sees at
+* most about 1.5 V. It runs in triode at ff_hot and saturated at ss_cold, where it lowers MC's VDS and
+* raises the stack current by about 1.3%.
+XRPF VPA VPF VSS sky130_fd_pr__res_high_po w=0.35 l=199 $ 200 kOhm, no DC current
+XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the cascode gate
 
 * LEVEL SHIFT
 XMLS VPA XFB SF SF sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower in its own p-well, body on source; 20 uA at Vov near 0.2 V

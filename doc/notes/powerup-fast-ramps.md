@@ -41,8 +41,46 @@ was 1.974 V, in the VDDA-first case with 1 us ramps. These figures come from the
 capacitor on nb (`signoff sim signoff/stack_bias.toml startup --corner C` and the same for
 powerup, scratch copy of commit 3eba922 with xcnb).
 
-The replica is unchanged. A fix there must hold X within about 1.8 V of D while the
-loop is open and draw nothing once it regulates, for example a thick-oxide clamp from X that
-conducts only above D plus about 1.6 V. Until then the rows powerup_device_voltage and
-powerup_pa_device_voltage fail at tt and ss_cold in the 1 us cases, and startup_pa_device_voltage
-fails at tt and ss_cold in case 3.
+We saved X, D, G, SF, T2, VB, IGD, the level-shift sink's current and the range mirror's output
+current in a scratch copy of the power-up deck at ss_cold. Two things lift X before the replica
+loop can hold it, and in both D sits low:
+
+- VDDA first, VPA in 1 us: IPC and the PMOS mirror gate lag VPA, so the output units run hard on
+  and deliver up to 395 uA while G is still near VSS. X rides up with VPA. MR only conducts once
+  G passes about 0.75 V, that is with X near its operating point of 2.4 V, which it reaches at VPA
+  near 2.5 V. T2 then stands at 1.0 V on a VB that the buffer has not lifted yet, so D is 0.23 V
+  and MC sees 2.35 V.
+- VPA first, VDDA in 1 us: the range mirror's input pulls the PMOS mirror gate to VSS before IPC
+  has come down, and when IPC falls the mirror delivers 0.8 mA for about 50 ns, which lifts X from
+  0.3 V to 2.6 V. The level-shift sink overshoots to 55 uA while AB settles, which raises X by
+  another 0.7 V for the same G, and VB is still held at VSS, so T2 is 1.5 V and D 0.63 V.
+
+Neither the guard's hold on G nor the slew of X is the cause. The loop closes within about 0.2 us,
+but X's normal level at ss_cold (2.4 V) is already too high for MC while T2 stands on a low VB.
+
+Fix: a thick cascode (XMT, nfet_g5v0d10v5, w=20 l=0.5, body on VSS) is placed between X and MC's
+drain, with its gate on VPA through 200 kOhm and 1 pF. Its threshold, raised by the body effect,
+keeps MC's drain at least 1.4 V under VPA, while D at worst is about 0.42 VPA less one VGS. MC
+itself saw at most 1.53 V (ss_cold, VPA first, 1 us ramps, scratch copy of the deck). XMT draws
+no current of its own, the replica's ports are unchanged, and the loop still sets X.
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| Power-up, highest voltage on a 1.8 V device (V) | tt / ss_cold / ff_hot | 2.167 / 2.535 / 1.974 | 1.801 / 1.621 / 1.98 |
+| Power-up, PA side (V) | tt / ss_cold / ff_hot | 2.167 / 2.535 / 1.974 | 1.755 / 1.617 / 1.636 |
+| Start-up, PA side (V) | tt / ss_cold / ff_hot | 2.22 / 2.52 / 1.69 | 1.755 / 1.617 / 1.636 |
+| Start-up (us) | tt / ss_cold / ff_hot | 6.10 / 7.70 / 4.89 | 6.11 / 7.70 / 4.90 |
+| Stack current error at the tested codes (% of FS) | tt / ss_cold / ff_hot | 2.78 / 0.80 / 5.84 | 3.12 / 2.15 / 5.94 |
+
+The 1.98 V at ff_hot in the power-up row is VDDA itself, on the VDDA side. Every figure comes from
+the schematic blocks with the extracted unit array (`signoff sim signoff/stack_bias.toml BENCH
+--corner C` with BENCH powerup, startup and function). The cost is in accuracy. At ss_cold XMT
+runs saturated in normal operation and lowers MC's VDS (from 1.30 V to 0.95 V with VPA at 3.6 V),
+so D falls by 14 mV through MC's DIBL and the stack current rises, by 1.3% at full scale with VPA
+at 3.0 V. At ff_hot XMT is in triode and drops 0.1 V at full scale.
+
+The other rows hold with XMT in place: buffer and replica loop phase margins of 84.3 and 73.7
+degrees at ss_cold and 72.5 and 68.1 degrees at ff_hot (stability), settling in 2.88 us at ss_cold,
+ripple rejection of 52.5 and 46.5 dB at ff_hot, and at ff_hot with nominal devices MC's margin of
+261 mV, the output cascode's 1210 mV and the array's 163 mV (linearity). MC's least margin falls
+at a low code, where XMT carries almost no current.
