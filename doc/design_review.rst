@@ -5,10 +5,12 @@ The plan was reviewed before any design work, by reading the specification and t
 hand calculation from the kit's model files. A second reading of the plan added case 9. Each case
 below names the failing case, its severity, the fix in the design and the test or run that covers
 it. The figures of cases 1 to 8 come from the review's hand calculation; those of case 9 from an
-operating point of one switch at ss_cold (schematic). Cases 10 to 18 were met in simulation after
-the first landing; their figures are from the schematic unless a row names the extracted array.
-The rows named are those of the sign-off configuration and its locked limits; their results are
-in the README, from the CI run of ebc62ba.
+operating point of one switch at ss_cold (schematic). Cases 10 to 19 were met in simulation after
+the first landing, and cases 20 to 26 came from a review of the landing that added the model,
+which read the netlists, testbenches and notes and ran cases of its own. Their figures are from
+the schematic blocks with the extracted unit array unless a row says otherwise. The rows named
+are those of the sign-off configuration and its locked limits, and their results are in the
+README, from the CI run that it names.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +173,71 @@ in the README, from the CI run of ebc62ba.
      - A stack line for each range, the low one fitted to the low range's own currents; the
        records draw joint parameter sets, which keep the correlation of ratio and offset.
      - ``model_agreement`` row; ``make records`` (model records).
+   * - 20
+     - The stack testbench modelled the choke's 2.4 GHz loss (8.04 Ohm) as DC resistance, and
+       the ladder was centred on that drop. With 0.2 Ohm, as an off-chip choke has, FET3 took
+       1.244 V at ss_cold and 16 mA, 24.4 % over VPA/3.
+     - major
+     - The choke is 8 nH with its DC resistance in series and 1810 Ohm (Q = 15) across it. The
+       ladder has twenty-four units with T2 at 10/24 and T3 at 21/24. The IP supports 0.2 to
+       8 Ohm of choke resistance, and FET3 at ff_hot reaches 20 % near 10.9 Ohm.
+     - ``stack`` bench at 0.2 and 8 Ohm in one run, row ``stack_vds`` at every corner (note on
+       the choke's DC resistance).
+   * - 21
+     - MC and the level-shift follower sit in isolated p-wells, but no deep n-well was planned
+       or simulated. A tie on VPA would couple the PA's 2.4 GHz ripple into D and SF.
+     - major
+     - The deep n-well is tied to VPA through 100 kOhm and 1 pF inside the replica. Its
+       junctions (kit diodes pw2dn and ps2dn, areas from the planned wells) sit in
+       ``replica_wells`` beside the wire loads, on ports D, SF and DNW. The pw2dn model's
+       series resistance, divided by a real well area, drew 0.31 uA of numerical current from
+       D, so each well bottom is entered as sidewall.
+     - ``dnw_junction`` block testbench (units); ``stability`` and drive rows with the junctions
+       in (notes on the replica's deep n-well and on the well diode's series resistance).
+   * - 22
+     - The drive row ran 0 dBm in the high range only. At +3 dBm in the low range at ss_cold,
+       VG1 read +5.9 mV with a 10 ps step. The average across Riso changed sign at 5 ps and
+       halved again at 2.5 ps, so it was the integrator's charge error on the swinging gate,
+       not a block. G and VB moved by less than 1.5 mV.
+     - major
+     - Two testbenches, one a range, at +3 dBm with a 5 ps step and KLU. They judge VB's
+       average, which sets VG1's average through the filter and Riso, and print VG1's average
+       and the average across Riso beside it.
+     - Rows ``drive_bias_shift_low`` and ``drive_bias_shift_high`` at every corner;
+       ``make drive-record`` for 0 and +3 dBm and a later window (note on the drive step
+       error).
+   * - 23
+     - With IREF alive and 1 us supply ramps, the range mirror's cascode-bias node nb rose to
+       3.1 V at tt, because the long triode device below the bias diode draws its channel
+       charge from a node of a few femtofarads.
+     - major
+     - 0.5 pF MIM on nb. It then peaks at its static 0.23 V.
+     - ``powerup`` bench with IREF alive and 1 us and 1 ms ramps at VPA 3.6 V, rows
+       ``powerup_device_voltage`` and ``powerup_pa_device_voltage``.
+   * - 24
+     - In the same fast power-up, and in the start-up testbench's VPA-first case, the range
+       mirror drove X toward VPA before the replica loop lifted G. MC took 2.53 V at ss_cold
+       (2.52 V in the start-up case at the corner's own supplies), which nothing measured.
+     - major
+     - CLAMP_FIX
+     - Rows ``powerup_pa_device_voltage`` and ``startup_pa_device_voltage`` (note on power-up
+       with fast ramps).
+   * - 25
+     - The staircase reads each code after 1.5 us, about three filter time constants at
+       ss_cold.
+     - minor
+     - Measured over the 30 samples at each corner with four times the dwell. CI's read puts
+       the worst |DNL| up to 0.03 LSB high, the worst |INL| up to 0.07 LSB low and full scale up
+       to 0.16 % low. The dwell stays, and these are stated beside the rows.
+     - ``make dwell`` (note on the staircase dwell).
+   * - 26
+     - On another machine CI took 26.3 min on 8 cores and 105.7 min on two, where the
+       stability command at ss_cold came within 40 s of its 30-minute limit.
+     - minor
+     - The stability testbench seeds each code's operating point with nodesets from a
+       transient staircase, so Newton converges without gmin stepping (27.8 to 5 CPU-min at
+       ss_cold, margins equal within 0.001 degree). The linearity testbench runs on KLU.
+     - README's CI times and cost table (note on operating points).
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which
