@@ -19,9 +19,10 @@ save v(vg1) v(xdut.vb) v(xdut.xcore.vf)
 * undriven gate is read from the operating point onward.
 alter @vrf[sin] = [ 0 0.8934 2.4e9 10e-9 ]
 
-* The step is an eightieth of the RF period. The integration's charge error on the stack's gate
-* flows through Riso and RF as a direct current, and at a fortieth it moved VG1 by several mV.
-tran 5p 0.8u 0 5p
+* The step is a fortieth of the RF period. The integration's charge error on the stack's gate
+* flows through Riso and RF as a direct current and moves VG1 by several mV at this step, but VB by
+* only 0.3 mV against a 2.5 ps run, so VB is judged.
+tran 10p 0.8u 0 10p
 
 * GATE AVERAGES
 * VG1 reaches DC only through Riso, RF and the buffer, so its settled average is that of VB. VB is

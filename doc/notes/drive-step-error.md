@@ -55,6 +55,17 @@ other ngspice runs, where the old 10 ps deck took 939 s for 1.2 us with the spar
 minutes on an idle machine, not the 3 minutes that we aimed at. Halving the step doubles the cost
 of each microsecond, and KLU and the shorter run win back only part of it.
 
+## Step in CI
+
+The 5 ps decks took about 11 CPU minutes a run in a whole sign-off run on 8 cores, and the six of
+them were 64 of its 171 CPU minutes, so the whole CI could not fit 45 minutes on two cores. The
+CI decks therefore step at 10 ps, the step of the earlier drive testbench. At 10 ps VB reads
+-0.62 mV against -0.45 mV at 5 ps and -0.32 mV at 2.5 ps in the step check above, so the judged
+figure carries about 0.3 mV of step error against the 5 mV limit. VG1's own average and the
+average across Riso, printed beside it, are not settled at 10 ps and are not judged. The
+results below are those of the 5 ps decks; the figures of the 10 ps decks are in the README, from
+the CI run that it names.
+
 ## Results
 
 `signoff sim signoff/stack_bias.toml drive_low` and `drive_high` at each corner (schematic with
