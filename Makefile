@@ -102,12 +102,14 @@ stability-density: build
 
 # DRIVE RECORD
 # Not in CI: both ranges at 0 and +3 dBm at every corner, each read over CI's window and 1 us
-# later, written to doc/drive_record.md. Each corner runs two ngspice processes at a time.
+# later, written to doc/drive_record.md. Each corner runs two ngspice processes at a time, and
+# DRIVE_JOBS corners run side by side.
 DRIVE_RECORD := build/signoff/drive_record
 DRIVE_CORNERS ?= tt,ss_cold,ff_hot
+DRIVE_JOBS ?= 1
 
 drive-record: build
-	$(SIGNOFF) sim benches/drive_record.toml drive_record --corner $(DRIVE_CORNERS) -j 1 --out $(DRIVE_RECORD)
+	$(SIGNOFF) sim benches/drive_record.toml drive_record --corner $(DRIVE_CORNERS) -j $(DRIVE_JOBS) --out $(DRIVE_RECORD)
 	COMMIT="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches || echo ' with local changes')" \
 	  $(PYTHON) benches/drive_record.py doc $(DRIVE_RECORD)/spec/drive_record $(DRIVE_CORNERS) doc/drive_record.md
 
