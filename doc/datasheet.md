@@ -33,7 +33,7 @@ only logic.
 | CODE[5:0] | input | VDDA CMOS | static code, 0 to 63 |
 | RANGE | input | VDDA CMOS | 0 selects 0 to 4 mA, 1 selects 0 to 16 mA |
 | VG1 | output | 0 to 0.95 V | input gate, through the 36 kOhm and 9 pF low-pass and 20 kOhm Riso |
-| VG2, VG3 | output | VB + 5/12 and VB + 10/12 of (VPA - VB) | upper gates, each through 50 kOhm |
+| VG2, VG3 | output | VB + 10/24 and VB + 21/24 of (VPA - VB) | upper gates, each through 50 kOhm |
 
 ## Operating conditions
 
@@ -56,8 +56,10 @@ and passives:
 The testbenches drive the IP through real source impedances: each supply through 0.5 Ohm and
 1 nH, IREF from a current source with 10 MOhm and 1 pF, and the code and range pins from
 sky130_fd_sc_hd__buf_2 cells. The load is the three-FET stack, each FET 64 of the replica's unit
-(two fingers of 8 um by 0.15 um), with 2 pF gate capacitors on VG2 and VG3, an 8 nH choke of
-Q = 15 at 2.4 GHz, and 2 pF couplings to 50 Ohm at the RF input and output.
+(two fingers of 8 um by 0.15 um), with 2 pF gate capacitors on VG2 and VG3, an 8 nH choke, and 2 pF couplings to 50 Ohm at the RF
+input and output. The choke has its DC resistance in series (0.2 Ohm, and 0.2 and 8 Ohm in the
+stack testbench) and its 2.4 GHz loss as 1810 Ohm across it (Q = 15). The IP supports a choke DC
+resistance from 0.2 to 8 Ohm.
 
 ## Transfer
 
@@ -82,7 +84,7 @@ linearity run of the results below at tt).
 | replica | nfet_01v8, nfet_g5v0d10v5, cap_mim_m3_1 | replica MR and cascode MC, the level-shift loop that sets G, and a one-way floor on X |
 | buffer | g5v0d10v5 | two-stage Miller follower from G to VB, fed from VPA through its own RC |
 | gate_filter | res_high_po, cap_mim_m3_1 | RF and CF low-pass onto VF, then Riso to VG1 |
-| gate_ladder | res_high_po | twelve equal units from VB to VPA, taps T2 and T3 |
+| gate_ladder | res_high_po | twenty-four equal units from VB to VPA, T2 at 10/24 and T3 at 21/24 |
 | gate_guard | nfet_g5v0d10v5, res_high_po | pull-downs on VB, VF and G, released by a current mirrored from IREF |
 | supply_decap | cap_mim_m3_1, res_generic_po | 10 pF in series with 10 Ohm across VDDA, to damp the feed |
 
@@ -104,49 +106,52 @@ Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the ru
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Devices | View |
 |---|---|---|---|---|---|---|---|
-| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | 2.5365 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
-| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | 2.5365 (A) | 0.60925 (A) | 5.4985 (A) | nominal devices | schematic, unit_array extracted |
-| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | 0.15329 (A) | 0.20719 (A) | 0.12486 (A) | worst of 30 samples | schematic, unit_array extracted |
-| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | 0.15929 (A) | 0.20015 (A) | 0.14676 (A) | worst of 30 samples | schematic, unit_array extracted |
-| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | 0.90977 (A) | 1.1139 (A) | 0.76367 (A) | worst of 30 samples | schematic, unit_array extracted |
-| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | 1.2584 (A) | 1.4329 (A) | 1.1471 (A) | worst of 30 samples | schematic, unit_array extracted |
-| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0981 (A) | 4.0183 (A) | 4.2182 (A) | nominal devices | schematic, unit_array extracted |
-| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.315 (A) | 16.049 (A) | 16.729 (A) | nominal devices | schematic, unit_array extracted |
-| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | 0.054072 (A) | 0.062575 (A) | 0.048014 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
-| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | 0.036121 (A) | 0.040249 (A) | 0.033394 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.692 (A) | 53.523 (A) | 52.533 (A) | nominal devices | schematic, unit_array extracted |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.716 (A) | 49.897 (A) | 46.566 (A) | nominal devices | schematic, unit_array extracted |
-| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.4918 (A) | 13.823 (A) | 7.2367 (A) | nominal devices | schematic, unit_array extracted |
-| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 78.653 (A) | 84.381 (A) | 72.562 (A) | nominal devices | schematic, unit_array extracted |
-| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 70.933 (A) | 73.909 (A) | 68.213 (A) | nominal devices | schematic, unit_array extracted |
-| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.0978 (A) | 7.696 (A) | 4.891 (A) | nominal devices | schematic, unit_array extracted |
-| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4378 (A) | 2.8748 (A) | 2.0116 (A) | nominal devices | schematic, unit_array extracted |
-| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.46397 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
-| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | 0.16176 (A) | 0.18089 (A) | 0.19142 (A) | nominal devices | model |
+| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | 3.1168 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | 3.1168 (A) | 2.1488 (A) | 5.939 (A) | nominal devices | schematic, unit_array extracted |
+| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | 0.15499 (A) | 0.20522 (A) | 0.12427 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | 0.14938 (A) | 0.20027 (A) | 0.12407 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | 0.76555 (A) | 1.0495 (A) | 0.57616 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | 1.0613 (A) | 1.2796 (A) | 0.83816 (A) | worst of 30 samples | schematic, unit_array extracted |
+| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.1213 (A) | 4.0798 (A) | 4.2359 (A) | nominal devices | schematic, unit_array extracted |
+| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.478 (A) | 16.288 (A) | 16.86 (A) | nominal devices | schematic, unit_array extracted |
+| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | 0.069292 (A) | 0.079242 (A) | 0.061813 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
+| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | 0.045311 (A) | 0.049536 (A) | 0.042278 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.55 (A) | 53.419 (A) | 52.502 (A) | nominal devices | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.563 (A) | 49.754 (A) | 46.478 (A) | nominal devices | schematic, unit_array extracted |
+| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.1345 (A) | 16.212 (A) | 16.913 (A) | nominal devices | schematic, unit_array extracted |
+| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 78.622 (A) | 84.359 (A) | 72.52 (A) | nominal devices | schematic, unit_array extracted |
+| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 69.953 (A) | 72.995 (A) | 67.503 (A) | nominal devices | schematic, unit_array extracted |
+| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.1065 (A) | 7.7047 (A) | 4.9021 (A) | nominal devices | schematic, unit_array extracted |
+| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4427 (A) | 2.8816 (A) | 2.0151 (A) | nominal devices | schematic, unit_array extracted |
+| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.46331 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | 0.12492 (A) | 0.19002 (A) | 0.11665 (A) | nominal devices | model |
 | Self-checking bench of the thermometer decoder, mismatched outputs |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | RTL |
 | Unknown outputs of the decoder from power-up in Icarus |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | RTL |
 | Routing, DRC and antenna violations after the kit's stock flow |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
 | Worst slack at the slow corner with a 5% derate | ns | at least 0 | 0.985 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
 | Worst slack at the fast corner with a 5% derate | ns | at least 0 | 0.3639 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
-| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43032 (A) | 0.42325 (A) | 0.43756 (A) | nominal devices | schematic, unit_array extracted |
-| Shift of the averaged input gate voltage under a 2.4 GHz tone of 0 dBm available at the RF input, high range full scale | mV | at most 5 | 0.2379 (A) | 2.0899 (A) | 0.5609 (A) | nominal devices | schematic, unit_array extracted |
-| Highest voltage between two terminals of any 1.8 V device: VPA first with 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (A) | 1.6211 (A) | 1.98 (A) | nominal devices | schematic, unit_array extracted |
-| Peak stack current in the same power-up cases | mA | at most 20 | 16.329 (A) | 16.073 (A) | 16.737 (A) | nominal devices | schematic, unit_array extracted |
-| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.3 (A) | 1068.2 (A) | 261.13 (A) | nominal devices | schematic, unit_array extracted |
-| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 744.86 (A) | 297.86 (A) | 1210.6 (A) | nominal devices | schematic, unit_array extracted |
+| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43065 (A) | 0.42343 (A) | 0.43829 (A) | nominal devices | schematic, unit_array extracted |
+| Shift of the averaged input gate voltage, read at the buffer output, under a 2.4 GHz tone of +3 dBm available at the RF input, low range full scale | mV | at most 5 | 1.0776 (A) | 0.2624 (A) | 1.1771 (A) | nominal devices | schematic, unit_array extracted |
+| Shift of the averaged input gate voltage, read at the buffer output, under a 2.4 GHz tone of +3 dBm available at the RF input, high range full scale | mV | at most 5 | 1.067 (A) | 2.0571 (A) | 1.3392 (A) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of any 1.8 V device at power-up: both supply orders with IREF alive, 1 us and 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (A) | 1.6211 (A) | 1.98 (A) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of a 1.8 V device on the PA supply's side (replica, buffer, filter, ladder, guard, range mirror output units, bias sinks, stacked FETs) in the same power-up cases | V | at most 1.98 | 1.7546 (A) | 1.6171 (A) | 1.6357 (A) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of a 1.8 V device on the PA supply's side in the four start-up cases of the startup testbench | V | at most 1.98 | 1.7548 (A) | 1.6171 (A) | 1.6361 (A) | nominal devices | schematic, unit_array extracted |
+| Peak stack current in the same power-up cases | mA | at most 20 | 16.526 (A) | 16.369 (A) | 16.868 (A) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.13 (A) | 582.92 (A) | 261.07 (A) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 743.9 (A) | 296.34 (A) | 1210 (A) | nominal devices | schematic, unit_array extracted |
 | Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (A) | 146.35 (A) | 163.42 (A) | nominal devices | schematic, unit_array extracted |
 | \|DNL\| of the array's own code currents (thermometer groups and binary units summed by code), extracted layout with mismatch, outputs held at the range mirror's input voltage | LSB | at most 0.5 | 0.13414 (B) | 0.17058 (B) | 0.11384 (B) | worst of 30 samples | extracted layout |
 
 Runs:
 
-- (A) `signoff run signoff/stack_bias.toml`, commit 4ccb1ca: drive at tt nominal, ss_cold nominal, ff_hot nominal; flow at tt nominal; function at tt nominal, ss_cold nominal, ff_hot nominal; linearity at tt nominal and 30 samples, ss_cold nominal and 30 samples, ff_hot nominal and 30 samples; logic at tt nominal; model at tt nominal, ss_cold nominal, ff_hot nominal; powerup at tt nominal, ss_cold nominal, ff_hot nominal; rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal; ripple at tt nominal, ss_cold nominal, ff_hot nominal; settling at tt nominal, ss_cold nominal, ff_hot nominal; stability at tt nominal, ss_cold nominal, ff_hot nominal; stack at tt nominal, ss_cold nominal, ff_hot nominal; startup at tt nominal, ss_cold nominal, ff_hot nominal; supply_current at tt nominal.
-- (B) `signoff run signoff/unit_array.toml`, commit 4ccb1ca: array at tt 30 samples, ss_cold 30 samples, ff_hot 30 samples.
+- (A) `bash .ci/run`, commit 8638b66: drive_high at tt nominal, ss_cold nominal, ff_hot nominal; drive_low at tt nominal, ss_cold nominal, ff_hot nominal; flow at tt nominal; function at tt nominal, ss_cold nominal, ff_hot nominal; linearity at tt nominal and 30 samples, ss_cold nominal and 30 samples, ff_hot nominal and 30 samples; logic at tt nominal; model at tt nominal, ss_cold nominal, ff_hot nominal; powerup at tt nominal, ss_cold nominal, ff_hot nominal; rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal; ripple at tt nominal, ss_cold nominal, ff_hot nominal; settling at tt nominal, ss_cold nominal, ff_hot nominal; stability at tt nominal, ss_cold nominal, ff_hot nominal; stack at tt nominal, ss_cold nominal, ff_hot nominal; startup at tt nominal, ss_cold nominal, ff_hot nominal; supply_current at tt nominal.
+- (B) `bash .ci/run`, commit 8638b66: array at tt 30 samples, ss_cold 30 samples, ff_hot 30 samples.
 
-Worst samples: dnl_low at tt: worst of 30 samples (sample 3); dnl_low at ss_cold: worst of 30 samples (sample 29); dnl_low at ff_hot: worst of 30 samples (sample 24); dnl_high at tt: worst of 30 samples (sample 26); dnl_high at ss_cold: worst of 30 samples (sample 26); dnl_high at ff_hot: worst of 30 samples (sample 26); inl_low at tt: worst of 30 samples (sample 26); inl_low at ss_cold: worst of 30 samples (sample 26); inl_low at ff_hot: worst of 30 samples (sample 26); inl_high at tt: worst of 30 samples (sample 26); inl_high at ss_cold: worst of 30 samples (sample 26); inl_high at ff_hot: worst of 30 samples (sample 26); array_dnl at tt: worst of 30 samples (sample 20); array_dnl at ss_cold: worst of 30 samples (sample 20); array_dnl at ff_hot: worst of 30 samples (sample 20).
+Worst samples: dnl_low at tt: worst of 30 samples (sample 3); dnl_low at ss_cold: worst of 30 samples (sample 3); dnl_low at ff_hot: worst of 30 samples (sample 24); dnl_high at tt: worst of 30 samples (sample 3); dnl_high at ss_cold: worst of 30 samples (sample 3); dnl_high at ff_hot: worst of 30 samples (sample 24); inl_low at tt: worst of 30 samples (sample 1); inl_low at ss_cold: worst of 30 samples (sample 1); inl_low at ff_hot: worst of 30 samples (sample 9); inl_high at tt: worst of 30 samples (sample 1); inl_high at ss_cold: worst of 30 samples (sample 1); inl_high at ff_hot: worst of 30 samples (sample 9); array_dnl at tt: worst of 30 samples (sample 20); array_dnl at ss_cold: worst of 30 samples (sample 20); array_dnl at ff_hot: worst of 30 samples (sample 20).
 <!-- END results -->
 
 Runs (A) and (B) are the two `signoff run` commands of `bash .ci/run` (`make test`) on a clean
-clone of commit 4ccb1ca with 8 cores and an empty HOME.
+clone of commit 8638b66 with 8 cores and an empty HOME.
 
 Notes on the results:
 
@@ -155,6 +160,11 @@ Notes on the results:
   fit the bias-current row (design review, case 15).
 - The highest device voltage at power-up at ff_hot is the 1.98 V analog supply itself, which
   the power-up testbench prints to six digits.
+- The drive rows read the averaged shift at VB, which sets VG1's average through the filter and
+  Riso, with a 10 ps step that carries about 0.3 mV of step error.
+- The staircase's 1.5 us dwell reads the worst |DNL| up to 0.03 LSB high, the worst |INL| up to
+  0.07 LSB low and full scale up to 0.16 % low, measured over the same samples at four times the
+  dwell (`make dwell`).
 
 ## Figures
 
@@ -192,7 +202,10 @@ Plotted by `scripts/datasheet/datasheet_plots.py` (`make datasheet`), each from 
 *Figure 7. Real-number model against the transistors' staircase at every code, worst 0.16 % of full scale, against the 2 % limit (dashed). Run: model, tt, nominal devices, commit 4ccb1ca, model against schematic with unit_array extracted.*
 <!-- END figures -->
 
-Every figure above comes from the folders of run (A), the CI run of commit 4ccb1ca.
+Every figure above comes from the folders of the CI run of commit 4ccb1ca, before the choke model,
+the ladder of twenty-four units, the replica's deep n-well and thick cascode, and the capacitor on
+the range mirror's cascode bias. They were not redrawn from the run of 8638b66, whose figures in
+the table differ from theirs by up to 1.5 % of full scale at ss_cold.
 
 ### Drawn unit array
 
