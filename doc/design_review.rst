@@ -219,7 +219,12 @@ README, from the CI run that it names.
        mirror drove X toward VPA before the replica loop lifted G. MC took 2.53 V at ss_cold
        (2.52 V in the start-up case at the corner's own supplies), which nothing measured.
      - major
-     - CLAMP_FIX
+     - A thick-oxide cascode XMT (nfet_g5v0d10v5, body on VSS) between X and MC, its gate on VPA
+       through 200 kOhm and 1 pF, holds MC's drain at least 1.4 V under VPA. MC now sees at most
+       1.53 V. It lowers MC's VDS at ss_cold and raises the stack current there by 1.35 % (function
+       0.80 to 2.15 % of full scale). A clamp from X to D was not used, because the thick-oxide
+       threshold spans 0.6 to 1.2 V over the corners and leaves no window between the normal
+       X - D of up to 1.5 V and 1.98 V.
      - Rows ``powerup_pa_device_voltage`` and ``startup_pa_device_voltage`` (note on power-up
        with fast ramps).
    * - 25

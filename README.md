@@ -22,41 +22,45 @@ chip simulations. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from the CI run of commit 4ccb1ca on a clean clone (`bash .ci/run`, empty
+The figures below come from the CI run of commit 8638b66 on a clean clone (`bash .ci/run`, empty
 HOME, 8 cores). The unit array is its extracted layout in every transistor row, and every other
-block is its schematic with estimated wire loads. Mismatch rows give the worst of 30 fixed-seed
-samples at each corner; the other rows use nominal devices. The model row compares the
-real-number model with those transistors, and the decoder rows come from its RTL in Icarus and
-its routed layout.
+block is its schematic with estimated wire loads and, for the replica, its deep n-well junctions.
+Mismatch rows give the worst of 30 fixed-seed samples at each corner; the other rows use nominal
+devices. The model row compares the real-number model with those transistors, and the decoder
+rows come from its RTL in Icarus and its routed layout. The PA choke is 8 nH with 0.2 Ohm of DC
+resistance in every row but the stack's, which runs 0.2 and 8 Ohm.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Stack current error at the tested codes (% of FS) | at most 8 | 2.54 | 0.61 | 5.50 | met |
-| \|DNL\| low range, 30 samples (LSB) | at most 0.5 | 0.153 | 0.207 | 0.125 | met |
-| \|DNL\| high range, 30 samples (LSB) | at most 0.5 | 0.159 | 0.200 | 0.147 | met |
-| \|INL\| low range, 30 samples (LSB) | at most 0.5, stretch | 0.91 | 1.11 | 0.76 | missed, stretch |
-| \|INL\| high range, 30 samples (LSB) | at most 0.5, stretch | 1.26 | 1.43 | 1.15 | missed, stretch |
-| Full scale, low range (mA) | 3.68 to 4.32 | 4.098 | 4.018 | 4.218 | met |
-| Full scale, high range (mA) | 14.72 to 17.28 | 16.32 | 16.05 | 16.73 | met |
-| Full-scale sigma over mean, low range | at most 0.15 | 0.054 | 0.063 | 0.048 | met |
-| Full-scale sigma over mean, high range | at most 0.10 | 0.036 | 0.040 | 0.033 | met |
-| VDDA ripple rejection at VG1, 1 to 100 MHz, low range (dB) | at least 30 | 54.7 | 53.5 | 52.5 | met |
-| VDDA ripple rejection at VG1, 1 to 100 MHz, high range (dB) | at least 30 | 48.7 | 49.9 | 46.6 | met |
-| Worst stacked-FET VDS from VPA/3, 4 to 16 mA (%) | at most 20 | 7.5 | 13.8 | 7.2 | met |
-| Buffer phase margin, every code, both ranges (deg) | at least 55 | 78.7 | 84.4 | 72.6 | met |
-| Replica loop phase margin, every code, both ranges (deg) | at least 55 | 70.9 | 73.9 | 68.2 | met |
-| Start-up after the later supply, both orders (us) | at most 10 | 6.10 | 7.70 | 4.89 | met |
-| Settling after a full-scale code step, high range (us) | at most 5 | 2.44 | 2.87 | 2.01 | met |
-| Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.464 | | | met |
+| Stack current error at the tested codes (% of FS) | at most 8 | 3.12 | 2.15 | 5.94 | met |
+| \|DNL\| low range, 30 samples (LSB) | at most 0.5 | 0.155 | 0.205 | 0.124 | met |
+| \|DNL\| high range, 30 samples (LSB) | at most 0.5 | 0.149 | 0.200 | 0.124 | met |
+| \|INL\| low range, 30 samples (LSB) | at most 0.5, stretch | 0.77 | 1.05 | 0.58 | missed, stretch |
+| \|INL\| high range, 30 samples (LSB) | at most 0.5, stretch | 1.06 | 1.28 | 0.84 | missed, stretch |
+| Full scale, low range (mA) | 3.68 to 4.32 | 4.121 | 4.080 | 4.236 | met |
+| Full scale, high range (mA) | 14.72 to 17.28 | 16.48 | 16.29 | 16.86 | met |
+| Full-scale sigma over mean, low range | at most 0.15 | 0.069 | 0.079 | 0.062 | met |
+| Full-scale sigma over mean, high range | at most 0.10 | 0.045 | 0.050 | 0.042 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, low range (dB) | at least 30 | 54.6 | 53.4 | 52.5 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, high range (dB) | at least 30 | 48.6 | 49.8 | 46.5 | met |
+| Worst stacked-FET VDS from VPA/3, 4 to 16 mA, choke 0.2 and 8 Ohm (%) | at most 20 | 7.1 | 16.2 | 16.9 | met |
+| Buffer phase margin, every code, both ranges (deg) | at least 55 | 78.6 | 84.4 | 72.5 | met |
+| Replica loop phase margin, every code, both ranges (deg) | at least 55 | 70.0 | 73.0 | 67.5 | met |
+| Start-up after the later supply, both orders (us) | at most 10 | 6.11 | 7.70 | 4.90 | met |
+| Settling after a full-scale code step, high range (us) | at most 5 | 2.44 | 2.88 | 2.02 | met |
+| Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.463 | | | met |
 | \|DNL\| of the drawn array alone, 30 samples (LSB) | at most 0.5 | 0.134 | 0.171 | 0.114 | met |
-| RF drive lost to the bias network at 2.4 GHz (dB) | at most 0.5 | 0.430 | 0.423 | 0.438 | met |
-| Averaged VG1 shift under a 0 dBm 2.4 GHz drive (mV) | at most 5 | 0.24 | 2.09 | 0.56 | met |
-| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.9799997 | met |
-| Peak stack current at power-up (mA) | at most 20 | 16.33 | 16.07 | 16.74 | met |
-| Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 1068 | 261 | met |
-| Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 745 | 298 | 1211 | met |
+| RF drive lost to the bias network at 2.4 GHz (dB) | at most 0.5 | 0.431 | 0.423 | 0.438 | met |
+| Averaged gate bias shift under +3 dBm at 2.4 GHz, low range, read at VB (mV) | at most 5 | 1.08 | 0.26 | 1.18 | met |
+| Averaged gate bias shift under +3 dBm at 2.4 GHz, high range, read at VB (mV) | at most 5 | 1.07 | 2.06 | 1.34 | met |
+| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.98 | met |
+| Highest voltage across a 1.8 V device on the PA side at power-up (V) | at most 1.98 | 1.755 | 1.617 | 1.636 | met |
+| Highest voltage across a 1.8 V device on the PA side at start-up (V) | at most 1.98 | 1.755 | 1.617 | 1.636 | met |
+| Peak stack current at power-up (mA) | at most 20 | 16.53 | 16.37 | 16.87 | met |
+| Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 583 | 261 | met |
+| Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 744 | 296 | 1210 | met |
 | Least VDS - VDSAT of a unit and its cascode at full scale (mV) | at least 50 | 157 | 146 | 163 | met |
-| Model stack current against the transistors, worst code, both ranges (% of FS) | at most 2 | 0.162 | 0.181 | 0.191 | met |
+| Model stack current against the transistors, worst code, both ranges (% of FS) | at most 2 | 0.125 | 0.190 | 0.117 | met |
 | Decoder self-checking testbench, mismatched outputs | 0 | 0 | | | met |
 | Decoder outputs unknown after power-up in Icarus | 0 | 0 | | | met |
 | Decoder flow: routing, DRC and antenna violations | 0 | 0 | | | met |
@@ -64,31 +68,59 @@ its routed layout.
 
 The rows down to the bias current, and the model and decoder rows at the end, are the
 specification's. The array's DNL row is the drawn array's own, judged by `signoff/unit_array.toml`
-with zero DRC errors and an LVS match. The seven rows after it are the project's own, from its
-design review. The INL rows are stretch rows and gate
-nothing: a random gate-voltage offset of about 6.5 mV sigma between the one-unit replica and the
-64-unit input FET bends the transfer, and a larger replica does not fit the bias-current row
-(design review, case 15). The power-up voltage at ff_hot is the 1.98 V analog supply itself,
-printed by signoff as 1.98. Start-up at ss_cold is 7.70 us on the drawn array against 7.48 us on
-the schematic; the aim of 7.5 us is met only on the schematic. The four planted faults were
-caught in this run: a cascode gate in the array's layout by LVS, the replica cascode on the wrong
-ladder tap and a range mirror with one high-range unit missing by the function row, and a
-thermometer threshold off by one in the decoder's RTL by its testbench. The verdicts were
-`SIGNOFF PASS` for the unit array and `SIGNOFF PASS` for the whole DAC, and the pending list is
-empty.
+with zero DRC errors and an LVS match. The rows after it are the project's own, from its design
+review. The verdicts were `SIGNOFF PASS` for the unit array and `SIGNOFF PASS` for the whole DAC,
+and the pending list is empty. Said plainly:
 
-| CI run of 4ccb1ca, clean clone, empty HOME | Wall time | CPU time |
+- The INL rows are stretch rows and gate nothing: a random gate-voltage offset of about 6.5 mV
+  sigma between the one-unit replica and the 64-unit input FET bends the transfer, and a larger
+  replica does not fit the bias-current row (design review, case 15).
+- The staircase reads each code after 1.5 us. Over the same 30 samples read at four times that
+  dwell (`make dwell`, design of 0f59797), the worst-sample |DNL| read in CI is up to 0.03 LSB
+  high, the worst-sample |INL| up to 0.07 LSB low and full scale 0.04 to 0.16 % low. These are
+  the measured uncertainties of those rows (note on the staircase dwell).
+- The drive rows judge the average of VB, which sets VG1's average through the filter and Riso,
+  because VG1's own average carries the integrator's charge error at any step that CI can afford.
+  At 10 ps VB carries about 0.3 mV of step error against a 2.5 ps run (note on the drive step
+  error).
+- `make drive-record` (commit 6582878, the design of 8638b66) ran both ranges at 0 and +3 dBm at
+  every corner and read each again 1 us later. The worst shift was 2.24 mV (ss_cold, high range,
+  +3 dBm, later window). In two cases at ss_cold the later read moved by 0.22 and 0.24 mV, just
+  over the 0.2 mV that counts as settled, so CI's window reads those cases up to 0.24 mV small
+  (`doc/drive_record.md`). 0 dBm was worse than +3 dBm only in the high range at tt, by 0.18 mV in
+  CI's window, so CI runs +3 dBm.
+- The power-up voltage at ff_hot is the 1.98 V analog supply itself.
+- One linearity run (ss_cold, sample 11) found its operating point only through ngspice's
+  transient fallback, which signoff notes. Its DNL figures lie inside the others' spread.
+
+| CI run of 8638b66, clean clone, empty HOME | Wall time | CPU time |
 |---|---|---|
-| 8 cores | 14.9 min | 96.0 min |
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | 48.7 min | 93.1 min |
+| 8 cores | 20.5 min | 143.9 min |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | TWO_WALL | TWO_CPU |
 
-CI grew from 14.2 and 47.9 min of wall time (run of ebc62ba) with the model, decoder and flow
-testbenches and the two new faults, which took CPU time from 93.8 to 96.0 min on 8 cores. On 8
-cores the wall time is set by the drive testbench (6.5 to 6.9 min a corner), which signoff starts
-after the rows of the specification, the model testbench among them.
+Both targets are missed: 20 minutes on 8 cores and 45 minutes on 2. CPU_SENTENCE
 
-The two runs gave the same figures to every digit. The longest single ngspice run was 7.3 min
-(8 cores), one range of the stability testbench at ss_cold. The block testbenches at the crossings of the specification's ranges are in `doc/crossings.md`.
+The CPU time of each testbench in the 8-core run, summed over corners, samples and the planted
+faults' reruns, was sampled from /proc by `scripts/bench_cost.py` (processes working under
+`build/signoff`; signoff's own Python is not counted):
+
+| Testbench | Runs | CPU minutes | Longest run (CPU min) |
+|---|---|---|---|
+| linearity | 93 | 66.5 | 0.99 |
+| drive_high | 3 | 18.7 | 6.26 |
+| drive_low | 3 | 18.3 | 6.15 |
+| stability | 3 | 15.8 | 5.33 (0.45 a process) |
+| model | 3 | 6.7 | 2.53 |
+| powerup | 3 | 5.0 | 1.82 |
+| startup | 3 | 3.9 | 1.33 |
+| settling | 3 | 2.0 | 0.71 |
+| planted faults (function and logic reruns) | 3 | 1.8 | 1.77 |
+| array (unit array configuration) | 90 | 1.3 | 0.02 |
+| stack | 3 | 1.2 | 0.64 |
+| function | 3 | 0.9 | 0.33 |
+| flow | 1 | 0.7 | 0.66 |
+| ripple, rf_isolation, supply_current, DRC, extraction | | 1.1 | 0.30 |
+| all | 223 | 143.9 | |
 
 ## Ports
 
@@ -101,13 +133,23 @@ The two runs gave the same figures to every digit. The longest single ngspice ru
 | CODE[5:0] | input | VDDA CMOS | static code, 0 to 63 |
 | RANGE | input | VDDA CMOS | 0: 0 to 4 mA, 1: 0 to 16 mA |
 | VG1 | output | 0 to 0.95 V | input gate, through the low-pass and Riso |
-| VG2, VG3 | output | VB + 5/12 and 10/12 of VPA - VB | upper gates, through 50 kOhm |
+| VG2, VG3 | output | VB + 10/24 and 21/24 of VPA - VB | upper gates, through 50 kOhm |
 
 The stack current is I = 64 x 4 x R x code x IREF/40, with R = 1 or 4, so an LSB is 64 uA in the
 low range and 256 uA in the high range. A keep-alive current into the range mirror input holds
 its diodes near conduction at code 0, where the stack then carries 19 uA (low range) and 77 uA
 (high range) at tt, about 0.3 LSB (extracted array, the linearity testbench in the CI run of
 ebc62ba).
+
+## PA choke
+
+The IP supports a PA choke of 8 nH with a DC resistance from 0.2 Ohm (an off-chip wire-wound
+part) to 8 Ohm (an on-chip spiral). The stack testbench models the choke as the inductor with its
+DC resistance in series and its loss at 2.4 GHz as 1810 Ohm across it (Q = 15), and runs both ends
+of the range at every corner. The worst FET's share then stays within 16.9 % of VPA/3 (row above).
+FET3 at ff_hot reaches the 20 % limit near 10.9 Ohm, in one-off runs outside CI (note on the
+choke's DC resistance). The RF testbenches run at 0.2 Ohm only, and an 8 Ohm spiral's larger RF
+loss is not simulated.
 
 ## Use
 
@@ -133,6 +175,8 @@ synthesised to sky130_fd_sc_hd cells by Yosys during the build. The real-number 
 | `make logic` | runs the decoder's self-checking testbench and power-up test in Icarus around the model |
 | `make flow` | takes the decoder through the stock OpenROAD flow and prints its violations and slack |
 | `make model` | remakes `model/stack_bias_params.svh` from the model's block runs at tt |
+| `make dwell` | runs the linearity staircase with four times the dwell on the 30 samples of each corner and prints how the rows move (outside CI) |
+| `make drive-record` | runs both ranges at 0 and +3 dBm at every corner, read over CI's window and 1 us later, and writes `doc/drive_record.md` (outside CI; `DRIVE_JOBS=3` runs the corners side by side) |
 | `make records` | runs the model's block testbenches with mismatch and 1,000 parameter draws through the model, and writes `doc/model_records.md` (outside CI; `RECORD_JOBS=3` runs three samples at a time) |
 | `make datasheet` | runs the testbenches behind the datasheet's plots and rewrites its plots and results table (outside CI, needs matplotlib) |
 
