@@ -196,4 +196,5 @@ every part not built yet; CI prints it.
 - `doc/design_review.rst`: the review of the plan, the cases met since, and the runs that cover them.
 - `doc/unit_array.md`: the drawn array, its placement map and its sign-off figures.
 - `doc/crossings.md`: every block's result at the crossings.
-- `doc/notes/`: each design failure met so far, with its cause and fix.
+- `doc/drive_record.md`: the gate bias shift at 0 and +3 dBm, both ranges, every corner, in CI's window and 1 us later.
+- `doc/notes/`: each design failure met so far, with its cause and fix, and the dwell and drive-step measurements.
