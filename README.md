@@ -95,10 +95,16 @@ and the pending list is empty. Said plainly:
 
 | CI run of 8638b66, clean clone, empty HOME | Wall time | CPU time |
 |---|---|---|
-| 8 cores | 20.5 min | 143.9 min |
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | TWO_WALL | TWO_CPU |
+| 8 cores | 20.5 min | 143.9 min (sampled, see below) |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | 75.5 min | 148.0 min |
 
-Both targets are missed: 20 minutes on 8 cores and 45 minutes on 2. CPU_SENTENCE
+Both aims are missed: 20 minutes on 8 cores and 45 minutes on 2, and signoff/pending says so. The
+two runs gave the same values to every digit. The 2-core CPU time is `/usr/bin/time` around
+`bash .ci/run`. During its first 40 minutes the other six cores ran `make drive-record` and
+`make model`, which may have slowed it. The stability testbench fell from 27.8 to about
+5 CPU-minutes at ss_cold (nodesets from a transient staircase, note on operating points), but the
+drive rows now run twice a corner at +3 dBm, and the 93 linearity staircases alone cost about 35
+minutes of wall time on two cores. The longest single run was a drive run of 6.3 CPU-minutes.
 
 The CPU time of each testbench in the 8-core run, summed over corners, samples and the planted
 faults' reruns, was sampled from /proc by `scripts/bench_cost.py` (processes working under
