@@ -103,8 +103,9 @@ two runs gave the same values to every digit. The 2-core CPU time is `/usr/bin/t
 `bash .ci/run`. During its first 40 minutes the other six cores ran `make drive-record` and
 `make model`, which may have slowed it. The stability testbench fell from 27.8 to about
 5 CPU-minutes at ss_cold (nodesets from a transient staircase, note on operating points), but the
-drive rows now run twice a corner at +3 dBm, and the 93 linearity staircases alone cost about 35
-minutes of wall time on two cores. The longest single run was a drive run of 6.3 CPU-minutes.
+drive rows now run twice a corner at +3 dBm (36.9 CPU-minutes in the 2-core run), and the 93
+linearity staircases cost 67.6 CPU-minutes there, about 34 minutes on two cores. The longest
+single run was a drive run of 6.75 CPU-minutes in the 2-core run, under the 8-minute bound.
 
 The CPU time of each testbench in the 8-core run, summed over corners, samples and the planted
 faults' reruns, was sampled from /proc by `scripts/bench_cost.py` (processes working under
