@@ -88,8 +88,8 @@ blocks: build
 # CROSSINGS
 # Run once outside CI, before the corners count as closed.
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,ff_hot_low_supply_rc_high
-CROSSING_BENCHES := dac_levels decoder_truth range_match bias_startup replica_loop buffer_loop function stack settling
+CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,ff_hot_low_supply_rc_high,ff_cold,ff_cold_low_supply,ss_hot,ss_hot_high_supply
+CROSSING_BENCHES := dac_levels decoder_truth range_match bias_startup replica_loop buffer_loop function stack settling powerup stability
 
 crossings: build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings

@@ -17,6 +17,8 @@ BLOCKS = {
     "function": "whole circuit",
     "stack": "whole circuit",
     "settling": "whole circuit",
+    "powerup": "whole circuit",
+    "stability": "whole circuit",
 }
 
 
@@ -108,8 +110,9 @@ def main(argv):
         "# Crossings",
         "",
         f"Written by scripts/crossings_table.py from `make crossings` at commit {commit}: each block's shortest",
-        "testbench and the whole-circuit function, stack and settling testbenches, at ss_cold (slow and cold at both",
-        "low supplies) and at the crossings of benches/crossings.toml. A block row's bound is the block's",
+        "testbench and the whole-circuit function, stack, settling, power-up and stability testbenches, at",
+        "ss_cold (slow and cold at both low supplies) and at the crossings of benches/crossings.toml. A block",
+        "row's bound is the block's",
         "share of a row of the specification or of the project, as the configuration gives it. The last",
         "word of a result is the view that signoff names: 'schematic' while any block of the run is a",
         "schematic. The unit array is the extracted layout in every run that holds it.",
@@ -117,6 +120,8 @@ def main(argv):
         "| Block | Testbench | Crossing | Figure | Value | Limit | Result |",
         "|---|---|---|---|---|---|---|",
     ] + lines + ["", f"{misses} of {len(lines)} results missed."]
+    if misses:
+        text.append("The note on the crossings gives the cause of each miss.")
     with open(output, "w") as handle:
         handle.write("\n".join(text) + "\n")
     print(f"crossings: {len(lines)} results, {misses} missed")
