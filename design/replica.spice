@@ -1,27 +1,36 @@
-.subckt replica X XFB G D SF T2 IFL DNW VPA VSS
+.subckt replica X XFB G D SF T2 T3 MCD IFL DNW VPA VSS
 
-* REPLICA AND CASCODE
+* REPLICA AND CASCODES
 XMR D G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one stack unit, so corner shift and density match FET1
 XMC MCD T2 D D sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one FET2 unit on tap T2, holds D at FET1's drain voltage
-XMT X VPF MCD VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ body on VSS for a high threshold; w keeps its triode drop near 0.1 V at ff_hot full scale
+XMT X VPF MCD MCD sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ FET3's part on tap T3, body on source; 16 fingers bring its VGS within 0.1 V of a stack unit's
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, dominant pole of the loop at X
 
-* CASCODE GUARD
-* At power-up the range mirror can drive X toward VPA before the loop holds it, while D still sits
-* low on a low T2. The thick cascode XMT holds MC's drain at least 1.4 V under VPA, so MC sees at
-* most about 1.5 V. It runs in triode at ff_hot and saturated at ss_cold, where it lowers MC's VDS and
-* raises the stack current by about 1.3%.
-XRPF VPA VPF VSS sky130_fd_pr__res_high_po w=0.35 l=199 $ 200 kOhm, no DC current
-XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the cascode gate
+* CASCODE ON T3
+* XMT stands in for FET3, so MC's drain MCD sits at T3 less one VGS, where FET2's drain sits, and MC
+* runs at FET2's VDS over code, corner and supply. It is a thick device because at power-up the range
+* mirror can drive X toward VPA while D is still low. MC then sees at most T3 - T2 plus the difference of
+* the two VGS, which is FET2's own share (11/24 of VPA with VB held at VSS).
+XRPF T3 VPF VSS sky130_fd_pr__res_high_po w=0.35 l=199 $ 200 kOhm, no DC current
+XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on the ladder off the cascode gate
 
 * LEVEL SHIFT
-XMLS VPA XFB SF SF sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower in its own p-well, body on source; 20 uA at Vov near 0.2 V
-XRS SF G VSS sky130_fd_pr__res_high_po w=1 l=63.4 $ 21 kOhm, 0.42 V of shift at 20 uA, centres VLS in its window
+* X must stay above MCD by XMT's VDSAT and under VPA by the output cascode's compliance, and both
+* bounds follow VPA. Most of the level-shift sink is therefore drawn from VPA through two thick diodes,
+* so that it grows from about 75 uA at ss_cold to 165 uA at ff_hot and lifts X with VPA. The bias
+* sink ILS adds its 20 uA at G.
+XMLS VPA XFB SF SF sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower in its own p-well, body on source
+XRS SF G VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm, 0.6 V of shift at tt
 XCB SF G sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass, keeps the follower pole off the loop
+XRSR VPA SR VSS sky130_fd_pr__res_high_po w=1 l=300 $ 100 kOhm, 7 to 18 uA from ss_cold to ff_hot
+XMSR SR SR SM VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ upper diode; the two take about 2.2 V, so the current rises steeply with VPA
+XMSM SM SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lower diode, mirror reference
+XMSS G SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ eight copies of the reference into G
+XCSM SM VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the sink
 
 * DEEP N-WELL
-* MC and the follower sit in isolated p-wells of one deep n-well. Its tie is filtered from VPA, because
-* VPA carries the PA's 2.4 GHz ripple and the p-well junctions would couple it into D and SF.
+* MC, XMT and the follower sit in isolated p-wells of one deep n-well. Its tie is filtered from VPA, because
+* VPA carries the PA's 2.4 GHz ripple and the p-well junctions would couple it into D, MCD and SF.
 XRDN VPA DNW VSS sky130_fd_pr__res_high_po w=0.35 l=99 $ 100 kOhm, carries only junction leakage
 XCDN DNW VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, corner near 1.6 MHz
 

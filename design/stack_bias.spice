@@ -1,14 +1,16 @@
 * REPLICA WELL JUNCTIONS
 * Magic extracts no diode from a plain isolated p-well, so the junctions of the replica's deep n-well
 * sit here, outside the drawn cell, on the nets it brings out. Sizes are the layout estimate: a
-* 3.0 x 6.5 um well for MC, 3.6 x 13 um for the follower, and a 10.8 x 15.9 um outline.
+* 3.0 x 6.5 um well for MC, 3.6 x 13 um for the follower, 19.6 x 13 um for XMT, and a 31.7 x 15.9 um
+* outline.
 * Each p-well's bottom is entered as sidewall (1.04 um of edge per um2, the kit's cj over cjsw) with a
 * token area. The kit's series resistance of 9e-10 Ohm is divided by the area, and at a full area its
 * conductance swamped the matrix and left about 1 uA of rounding current on a 1 V anode.
-.subckt replica_wells D SF DNW VSS
+.subckt replica_wells D SF MCD DNW VSS
 XDMC D DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=39.3 $ MC p-well, 19.5 um2 and 19 um
 XDLS SF DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=81.9 $ follower p-well, 46.8 um2 and 33.2 um
-XDDN VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=172 perim=53.4 $ deep n-well and its n-well ring, anode on VSS
+XDMT MCD DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=330.4 $ XMT p-well, 255 um2 and 65.2 um
+XDDN VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=504 perim=95.2 $ deep n-well and its n-well ring, anode on VSS
 .ends replica_wells
 
 * The core brings the two feedback nodes out (VBFB beside VB, XFB beside X) so that the stability
@@ -38,7 +40,7 @@ XRANGE OUT RANGE X AR IPC VDDA VPA VSS range_mirror
 XBIAS AB G IBUF IPC IGD IFL VDDA VPA VSS bias_mirrors
 
 * GATE DRIVE
-XREP X XFB G D SF T2 IFL DNW VPA VSS replica
+XREP X XFB G D SF T2 T3 MCD IFL DNW VPA VSS replica
 XBUF G VBFB VB IBUF VPA VSS buffer
 XFILT VB VF VG1 VSS gate_filter
 XLAD VPA VB T2 T3 VG2 VG3 VSS gate_ladder
@@ -59,6 +61,7 @@ CWAR AR VSS 30f
 CWX X VSS 30f
 CWG G VSS 20f
 CWD D VSS 10f
+CWMCD MCD VSS 10f
 CWT2 T2 VSS 20f
 CWVB VB VSS 40f $ buffer, ladder foot, filter and guard
 CWVF VF VSS 15f
@@ -71,7 +74,7 @@ CWIGD IGD VSS 20f
 CWIFL IFL VSS 20f
 
 * REPLICA WELL JUNCTIONS
-XWELLS D SF DNW VSS replica_wells
+XWELLS D SF MCD DNW VSS replica_wells
 
 .ends stack_bias_core
 

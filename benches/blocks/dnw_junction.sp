@@ -13,11 +13,13 @@ XSUBAREA a3 0 sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=0.001
 XSUBPERIM a4 0 sky130_fd_pr__model__parasitic__diode_ps2dn area=0.001 perim=100
 
 * REPLICA WELLS AT THEIR BIAS
-* D near FET1's drain, SF near its full-scale level and the tie at VPA. Each node is driven alone.
+* D near FET1's drain, MCD near FET2's, SF near its full-scale level and the tie at VPA. Each node is
+* driven alone.
 VD d 0 DC {vpa/3} AC 0
+VMCD mcd 0 DC {2*vpa/3} AC 0
 VSF sf 0 DC 1.3 AC 0
 VDNW dnw 0 DC {vpa} AC 0
-XWELLS d sf dnw 0 replica_wells
+XWELLS d sf mcd dnw 0 replica_wells
 
 .control
 ac lin 1 1meg 1meg
@@ -36,6 +38,12 @@ let cap = -imag(i(vd))/(2*pi*1e6)*1e15
 echo "d_cap_ff = $&cap"
 alter @vd[acmag] = 0
 
+alter @vmcd[acmag] = 1
+ac lin 1 1meg 1meg
+let cap = -imag(i(vmcd))/(2*pi*1e6)*1e15
+echo "mcd_cap_ff = $&cap"
+alter @vmcd[acmag] = 0
+
 alter @vsf[acmag] = 1
 ac lin 1 1meg 1meg
 let cap = -imag(i(vsf))/(2*pi*1e6)*1e15
@@ -50,9 +58,11 @@ alter @vdnw[acmag] = 0
 
 op
 let leak_d = i(vd)*1e12
+let leak_mcd = i(vmcd)*1e12
 let leak_sf = i(vsf)*1e12
 let leak_dnw = -i(vdnw)*1e12
 echo "d_leak_pa = $&leak_d"
+echo "mcd_leak_pa = $&leak_mcd"
 echo "sf_leak_pa = $&leak_sf"
 echo "dnw_leak_pa = $&leak_dnw"
 .endc

@@ -5,11 +5,12 @@ VPA_SRC vpa 0 {vpa}
 IX vpa x DC 252u
 ILS g 0 20u
 IFL ifl 0 0.5u
-BT2 t2 0 V = v(g) + 5/12*(v(vpa) - v(g))
+BT2 t2 0 V = v(g) + 10/24*(v(vpa) - v(g))
+BT3 t3 0 V = v(g) + 21/24*(v(vpa) - v(g))
 VPROBE xfb x DC 0 AC 0
 IPROBE 0 x DC 0 AC 0
-XREP x xfb g d sf t2 ifl dnw vpa 0 replica
-XWELLS d sf dnw 0 replica_wells
+XREP x xfb g d sf t2 t3 mcd ifl dnw vpa 0 replica
+XWELLS d sf mcd dnw 0 replica_wells
 
 .control
 set wr_singlescale

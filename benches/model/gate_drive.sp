@@ -23,8 +23,8 @@ XBIAS ab g ibuf vpa igd ifl vdda vpa 0 bias_mirrors
 IX vpa x PWL(0 0.3u 2u 0.3u 2.001u 252u 12u 252u 12.001u 0.3u 22u 0.3u)
 
 * GATE DRIVE AS IN THE CIRCUIT
-XREP x x g d sf t2 ifl dnw vpa 0 replica
-XWELLS d sf dnw 0 replica_wells
+XREP x x g d sf t2 t3 mcd ifl dnw vpa 0 replica
+XWELLS d sf mcd dnw 0 replica_wells
 XBUF g vb vb ibuf vpa 0 buffer
 XFILT vb vf vg1 0 gate_filter
 XLAD vpa vb t2 t3 vg2 vg3 0 gate_ladder

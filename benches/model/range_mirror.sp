@@ -22,8 +22,8 @@ XRANGE in range xm ar ipc vdda vpa 0 range_mirror
 VXM xm x 0
 
 * X LOADED AS IN THE CIRCUIT
-XREP x x g d sf t2 ifl dnw vpa 0 replica
-XWELLS d sf dnw 0 replica_wells
+XREP x x g d sf t2 t3 mcd ifl dnw vpa 0 replica
+XWELLS d sf mcd dnw 0 replica_wells
 XBUF g vb vb ibuf vpa 0 buffer
 XFILT vb vf vg1 0 gate_filter
 XLAD vpa vb t2 t3 vg2 vg3 0 gate_ladder
