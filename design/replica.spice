@@ -11,8 +11,8 @@ XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, dominant pole of the loo
 * runs at FET2's VDS over code, corner and supply. It is a thick device because at power-up the range
 * mirror can drive X toward VPA while D is still low. MC then sees at most T3 - T2 plus the difference of
 * the two VGS, which is FET2's own share (11/24 of VPA with VB held at VSS).
-XRPF T3 VPF VSS sky130_fd_pr__res_high_po w=0.35 l=199 $ 200 kOhm, no DC current
-XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on the ladder off the cascode gate
+XRPF T3 VPF VSS sky130_fd_pr__res_high_po w=0.35 l=49.7 $ 50 kOhm, no DC current; 0.2 us with XCPF, so the gate keeps up with a 1 us ramp
+XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, holds the gate when X jumps at power-up and keeps the PA's RF on the ladder off it
 
 * LEVEL SHIFT
 * X must stay above MCD by XMT's VDSAT and under VPA by the output cascode's compliance, and both
