@@ -15,18 +15,27 @@ XRPF T3 VPF VSS sky130_fd_pr__res_high_po w=0.35 l=49.7 $ 50 kOhm, no DC current
 XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, holds the gate when X jumps at power-up and keeps the PA's RF on the ladder off it
 
 * LEVEL SHIFT
-* X must stay above MCD by XMT's VDSAT and under VPA by the output cascode's compliance, and both
-* bounds follow VPA. Most of the level-shift sink is therefore drawn from VPA through two thick diodes,
-* so that it grows from about 75 uA at ss_cold to 165 uA at ff_hot and lifts X with VPA. The bias
-* sink ILS adds its 20 uA at G.
+* X must stay above MCD by XMT's VDSAT and at least 0.6 V under VPA, and both bounds follow VPA. Under
+* a +3 dBm drive VPA swings by about 0.5 V each way at ss_cold, and with X nearer VPA than that the output cascode
+* drops out on the troughs and pulls VB down. Most of the level-shift sink is therefore drawn from VPA:
+* one branch through two thick diodes grows about in proportion to VPA, and one through three diodes
+* is nearly off at ss_cold and adds its share only towards ff_hot. The bias sink ILS adds 20 uA at G.
 XMLS VPA XFB SF SF sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower in its own p-well, body on source
-XRS SF G VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm, 0.6 V of shift at tt
+XRS SF G VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4 kOhm, 0.5 V of shift at tt
 XCB SF G sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass, keeps the follower pole off the loop
+
+* SINK FROM VPA
 XRSR VPA SR VSS sky130_fd_pr__res_high_po w=1 l=300 $ 100 kOhm, 7 to 18 uA from ss_cold to ff_hot
-XMSR SR SR SM VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ upper diode; the two take about 2.2 V, so the current rises steeply with VPA
+XMSR SR SR SM VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ upper diode; the pair takes about 2.2 V
 XMSM SM SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lower diode, mirror reference
-XMSS G SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ eight copies of the reference into G
+XMSS G SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ six copies into G
 XCSM SM VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the sink
+XRQR VPA QR VSS sky130_fd_pr__res_high_po w=1 l=100 $ 33 kOhm, 0.1 uA at ss_cold, 5 uA at tt, 16 uA at ff_hot
+XMQ1 QR QR QA VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three diodes take about 3 V at ss_cold
+XMQ2 QA QA QM VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
+XMQM QM QM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lower diode, mirror reference
+XMQS G QM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=1 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ seven copies into G
+XCQM QM VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the sink
 
 * DEEP N-WELL
 * MC, XMT and the follower sit in isolated p-wells of one deep n-well. Its tie is filtered from VPA, because

@@ -60,9 +60,15 @@ but X's normal level at ss_cold (2.4 V) is already too high for MC while T2 stan
 
 Fix: a thick cascode (XMT, nfet_g5v0d10v5, w=20 l=0.5, body on VSS) is placed between X and MC's
 drain, with its gate on VPA through 200 kOhm and 1 pF. Its threshold, raised by the body effect,
-keeps MC's drain at least 1.4 V under VPA, while D at worst is about 0.42 VPA less one VGS. MC
+keeps MC's drain at least 1.4 V under VPA at ss_cold, while D at worst is about 0.42 VPA less one
+VGS. That margin holds at ss only. With its source at 2 V, XMT needed 1.18 V of VGS for 1 uA and
+1.47 V for 250 uA at ss_cold, but 0.88 V and 1.28 V at ff_hot, so at ff_hot it holds MC's drain
+only about 1.0 V under VPA (the kit's device alone in a scratch deck with each corner's models). MC
 itself saw at most 1.53 V (ss_cold, VPA first, 1 us ramps, scratch copy of the deck). XMT draws
 no current of its own, the replica's ports are unchanged, and the loop still sets X.
+
+XMT's gate has since moved to tap T3, where it holds MC's drain at FET2's drain voltage (note
+"Replica drain at FET2's drain").
 
 | Figure | Corner | Before | After |
 |---|---|---|---|

@@ -13,3 +13,6 @@ Fix: G is held through 200 kOhm only. That keeps it near VSS while the bias is d
 level-shift follower overrides it as soon as X rises, so the replica loop closes before the guard
 releases. The worst voltage across a 1.8 V device in that case fell to the 1.80 V of VDDA in the same
 testbench, and stays at the analog supply in the CI run of de4f6a8.
+
+Most of the level-shift sink is now drawn from VPA (note "Replica drain at FET2's drain"), so G has
+that path to VSS whenever VPA is up, with or without VDDA.
