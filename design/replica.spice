@@ -3,7 +3,7 @@
 * REPLICA AND CASCODES
 XMR D G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one stack unit, so corner shift and density match FET1
 XMC MCD T2 D D sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one FET2 unit on tap T2, holds D at FET1's drain voltage
-XMT X VPF MCD MCD sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ FET3's part on tap T3, body on source; 16 fingers bring its VGS within 0.1 V of a stack unit's
+XMT X VPF MCD MCD sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ stands in for FET3 on tap T3, body on source; 16 fingers bring its VGS within 0.15 V of a stack unit's
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, dominant pole of the loop at X
 
 * CASCODE ON T3
