@@ -1,27 +1,45 @@
-.subckt replica X XFB G D SF T2 IFL DNW VPA VSS
+.subckt replica X XFB G D SF T2 T3 MCD IFL DNW VPA VSS
 
-* REPLICA AND CASCODE
+* REPLICA AND CASCODES
 XMR D G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one stack unit, so corner shift and density match FET1
 XMC MCD T2 D D sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one FET2 unit on tap T2, holds D at FET1's drain voltage
-XMT X VPF MCD VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ body on VSS for a high threshold; w keeps its triode drop near 0.1 V at ff_hot full scale
+XMT X VPF MCD MCD sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ stands in for FET3 on tap T3, body on source; 16 fingers bring its VGS within 0.15 V of a stack unit's
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, dominant pole of the loop at X
 
-* CASCODE GUARD
-* At power-up the range mirror can drive X toward VPA before the loop holds it, while D still sits
-* low on a low T2. The thick cascode XMT holds MC's drain at least 1.4 V under VPA, so MC sees at
-* most about 1.5 V. It runs in triode at ff_hot and saturated at ss_cold, where it lowers MC's VDS and
-* raises the stack current by about 1.3%.
-XRPF VPA VPF VSS sky130_fd_pr__res_high_po w=0.35 l=199 $ 200 kOhm, no DC current
-XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the cascode gate
+* CASCODE ON T3
+* XMT stands in for FET3, so MC's drain MCD sits at T3 less one VGS, where FET2's drain sits, and MC
+* runs at FET2's VDS over code, corner and supply. It is a thick device because at power-up the range
+* mirror can drive X toward VPA while D is still low. MC then sees at most T3 - T2 plus the difference of
+* the two VGS, which is FET2's own share (11/24 of VPA with VB held at VSS).
+XRPF T3 VPF VSS sky130_fd_pr__res_high_po w=0.35 l=49.7 $ 50 kOhm, no DC current; 0.2 us with XCPF, so the gate keeps up with a 1 us ramp
+XCPF VPF VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, holds the gate when X jumps at power-up and keeps the PA's RF on the ladder off it
 
 * LEVEL SHIFT
-XMLS VPA XFB SF SF sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower in its own p-well, body on source; 20 uA at Vov near 0.2 V
-XRS SF G VSS sky130_fd_pr__res_high_po w=1 l=63.4 $ 21 kOhm, 0.42 V of shift at 20 uA, centres VLS in its window
+* X must stay above MCD by XMT's VDSAT and at least 0.6 V under VPA, and both bounds follow VPA. Under
+* a +3 dBm drive VPA swings by about 0.5 V each way at ss_cold, and with X nearer VPA than that the output cascode
+* drops out on the troughs and pulls VB down. Most of the level-shift sink is therefore drawn from VPA:
+* one branch through two thick diodes grows about in proportion to VPA, and one through three diodes
+* is nearly off at ss_cold and adds its share only towards ff_hot. The bias sink ILS adds 20 uA at G.
+XMLS VPA XFB SF SF sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower in its own p-well, body on source
+XRS SF G VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4 kOhm, 0.5 V of shift at tt
 XCB SF G sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass, keeps the follower pole off the loop
 
+* SINK FROM VPA
+XRSR VPA SR VSS sky130_fd_pr__res_high_po w=1 l=300 $ 100 kOhm, 7 to 18 uA from ss_cold to ff_hot
+XMSR SR SR SM VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ upper diode; the pair takes about 2.2 V
+XMSM SM SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lower diode, mirror reference
+XMSS G SM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ six copies into G
+XCSM SM VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the sink
+XRQR VPA QR VSS sky130_fd_pr__res_high_po w=1 l=100 $ 33 kOhm, 0.1 uA at ss_cold, 5 uA at tt, 16 uA at ff_hot
+XMQ1 QR QR QA VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three diodes take about 3 V at ss_cold
+XMQ2 QA QA QM VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
+XMQM QM QM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lower diode, mirror reference
+XMQS G QM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=1 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ seven copies into G
+XCQM QM VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, keeps the PA's RF on VPA off the sink
+
 * DEEP N-WELL
-* MC and the follower sit in isolated p-wells of one deep n-well. Its tie is filtered from VPA, because
-* VPA carries the PA's 2.4 GHz ripple and the p-well junctions would couple it into D and SF.
+* MC, XMT and the follower sit in isolated p-wells of one deep n-well. Its tie is filtered from VPA, because
+* VPA carries the PA's 2.4 GHz ripple and the p-well junctions would couple it into D, MCD and SF.
 XRDN VPA DNW VSS sky130_fd_pr__res_high_po w=0.35 l=99 $ 100 kOhm, carries only junction leakage
 XCDN DNW VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, corner near 1.6 MHz
 
