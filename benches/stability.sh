@@ -3,42 +3,51 @@ set -euo pipefail
 
 # Each AC analysis solves its own operating point, and from ngspice's own start that takes gmin
 # stepping, thousands of iterations a point. A transient staircase through every code gives a
-# state close to each code's operating point, and each code then runs in its own ngspice process
-# with that state as nodesets, from which Newton converges directly. The two ranges run side by
-# side, each on one thread in its own folder.
+# state close to each code's operating point, and each code then starts from that state as
+# nodesets, from which Newton converges directly. One ngspice process runs every code of a range,
+# resetting the circuit with each code's nodesets, because loading the circuit anew took twice as
+# long as a code's four analyses. The two ranges run side by side, each on one thread in its own
+# folder.
 source benches/run_folder.sh
 
 # KLU can't place a nodeset on a node that only ideal sources and inductors touch.
 SKIP_NODES="vcode vrange vpa_stack"
 
-code_deck() {
-  local folder=$1 rangebit=$2 code=$3
-  {
-    sed -n 1p benches/stability.sp
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".param rangebit = $rangebit seeding = 0 fromcode = $code tocode = $code"
-    echo ".include nodeset_$code.spice"
-    sed 1d benches/stability.sp
-  } > "$folder/code$code.sp"
+# The circuit of the testbench with the staircase as its control section.
+staircase_deck() {
+  sed -n '1,/^\.control/p' benches/stability.sp | sed '$d'
+  cat <<'CONTROL'
+.control
+* Output every 0.5 us, so the last point of each code lands at its end.
+option interp
+tran 0.5u $&staircase_end 0 0.1u
+write seed.raw
+.endc
+.end
+CONTROL
 }
 
 run_range() {
   local rangebit=$1
   local folder="$SIGNOFF_DIR/range$rangebit"
-  prepare_run "$folder" benches/stability.sp ".param rangebit = $rangebit seeding = 1 fromcode = 0 tocode = -1"
-  (cd "$folder" && ngspice -b run.sp > seed.log 2>&1) || return 1
-  python3 benches/nodeset.py "$folder/seed.raw" "$folder" $SKIP_NODES || return 1
-  local code
-  for code in $(seq 0 63); do
-    code_deck "$folder" "$rangebit" "$code"
-    (cd "$folder" && ngspice -b "code$code.sp" > "code$code.log" 2>&1) || return 1
-  done
 
-  # One log a range, in code order, for the post-processing.
-  for code in $(seq 0 63); do
-    cat "$folder/code$code.log"
-  done > "$folder/run.log"
+  # STAIRCASE
+  staircase_deck > "$SIGNOFF_DIR/staircase$rangebit.sp"
+  prepare_run "$folder" "$SIGNOFF_DIR/staircase$rangebit.sp" ".param rangebit = $rangebit"
+  mv "$folder/run.sp" "$folder/seed.sp"
+  (cd "$folder" && ngspice -b seed.sp > seed.log 2>&1) || return 1
+  python3 benches/nodeset.py "$folder/seed.raw" "$folder" $SKIP_NODES || return 1
+
+  # EVERY CODE
+  {
+    sed -n 1p benches/stability.sp
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".param rangebit = $rangebit"
+    echo ".include nodesets.spice"
+    sed 1d benches/stability.sp
+  } > "$folder/run.sp"
+  (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || return 1
 }
 
 pids=()

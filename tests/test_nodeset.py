@@ -32,12 +32,28 @@ class Nodesets(unittest.TestCase):
         plot = {"v(vdda)": [1.62, 1.61], "v(xdut.xcore.x)": [2.426, 2.3], "v(xdut.xcore.xdec.x0.a_40_47#)": [-0.001, 0.0],
                 "v(m.xdut.xcore.xrep.xmc.msky130_fd_pr__nfet_01v8#body)": [0.0, 0.0], "i(vstack)": [-0.016, 0.0],
                 "v(vcode)": [3.0, 3.0]}
-        self.assertEqual(nodeset.nodeset_lines(plot, 0, {"vcode"}), [
-            ".nodeset v(vdda)=1.62",
-            ".nodeset v(xdut.xcore.x)=2.426",
-            ".nodeset v(xdut.xcore.xdec.x0.a_40_47#)=-0.001",
+        states = nodeset.node_states(plot, [1, 0], {"vcode"})
+        self.assertEqual(states, [("vdda", [1.61, 1.62]), ("xdut.xcore.x", [2.3, 2.426]),
+                                  ("xdut.xcore.xdec.x0.a_40_47#", [0.0, -0.001])])
+        self.assertEqual(nodeset.nodeset_deck(states), [
+            ".param nodeset_0 = 1.61",
+            ".param nodeset_1 = 2.3",
+            ".param nodeset_2 = 0",
+            ".nodeset v(vdda)={nodeset_0}",
+            ".nodeset v(xdut.xcore.x)={nodeset_1}",
+            ".nodeset v(xdut.xcore.xdec.x0.a_40_47#)={nodeset_2}",
         ])
-        self.assertEqual(nodeset.nodeset_lines(plot, 1, {"vcode"})[0], ".nodeset v(vdda)=1.61")
+
+    def test_state_of_each_code_by_index(self):
+        states = [("a", [0.5, 1.25, -0.75]), ("b", [3.0, 2.0, 1.0])]
+        vectors = nodeset.state_vectors(states)
+        self.assertEqual(vectors[:4], ["let state_0 = vector(3)", "let state_0[0] = 0.5", "let state_0[1] = 1.25",
+                                       "let state_0[2] = -0.75"])
+        self.assertEqual(vectors[-1], "let state_1[2] = 1")
+        self.assertEqual(nodeset.state_alter(states), [
+            "let state = const.state_0[const.code]", "alterparam nodeset_0 = $&state",
+            "let state = const.state_1[const.code]", "alterparam nodeset_1 = $&state",
+        ])
 
     def test_last_point_of_each_code(self):
         code, _, _ = staircase_plot(4)
@@ -47,9 +63,11 @@ class Nodesets(unittest.TestCase):
 
     def test_bad_states_fail(self):
         with self.assertRaises(measure.MeasureError):
-            nodeset.nodeset_lines({"v(a)": [640.0]}, 0)
+            nodeset.node_states({"v(a)": [0.5, 640.0]}, [0, 1])
         with self.assertRaises(measure.MeasureError):
-            nodeset.nodeset_lines({"i(vstack)": [0.001]}, 0)
+            nodeset.node_states({"v(a)": [float("nan")]}, [0])
+        with self.assertRaises(measure.MeasureError):
+            nodeset.node_states({"i(vstack)": [0.001]}, [0])
         with self.assertRaises(measure.MeasureError):
             nodeset.code_ends({"v(vcode)": [0.0, 2.0]}, 3)
         with self.assertRaises(measure.MeasureError):
@@ -62,9 +80,16 @@ class Nodesets(unittest.TestCase):
         script = os.path.join(ROOT, "benches", "nodeset.py")
         result = subprocess.run([sys.executable, script, raw, self.folder, "vcode"], capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
-        with open(os.path.join(self.folder, "nodeset_40.spice")) as handle:
-            self.assertEqual(handle.read(), ".nodeset v(a)=40.001\n.nodeset v(b)=40.501\n")
-        self.assertTrue(os.path.isfile(os.path.join(self.folder, "nodeset_63.spice")))
+        with open(os.path.join(self.folder, "nodesets.spice")) as handle:
+            self.assertEqual(handle.read(), ".param nodeset_0 = 0.001\n.param nodeset_1 = 0.501\n"
+                             ".nodeset v(a)={nodeset_0}\n.nodeset v(b)={nodeset_1}\n")
+        with open(os.path.join(self.folder, "nodeset_states.control")) as handle:
+            lines = handle.read().splitlines()
+        self.assertEqual(len(lines), 2 * 65)
+        self.assertIn("let state_0[40] = 40.001", lines)
+        self.assertIn("let state_1[63] = 63.501", lines)
+        with open(os.path.join(self.folder, "nodeset_alter.control")) as handle:
+            self.assertEqual(handle.read().count("alterparam"), 2)
 
     def test_command_line_fails_on_garbled_or_missing_raw(self):
         raw = os.path.join(self.folder, "seed.raw")
@@ -74,7 +99,7 @@ class Nodesets(unittest.TestCase):
         for path in (raw, os.path.join(self.folder, "none.raw")):
             result = subprocess.run([sys.executable, script, path, self.folder], capture_output=True, text=True)
             self.assertEqual(result.returncode, 1)
-        self.assertFalse(os.path.exists(os.path.join(self.folder, "nodeset_0.spice")))
+        self.assertEqual(os.listdir(self.folder), ["seed.raw"])
 
 
 if __name__ == "__main__":

@@ -64,7 +64,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vstack) v(vcode)
 alter vrange dc = $rangebit
-tran 100n 128u
+tran 100n \$&staircase_end
 let istack = i(vstack)
 let code = v(vcode)
 wrdata staircase_$rangebit.txt code istack
