@@ -7,7 +7,9 @@ below names the failing case, its severity, the fix in the design and the test o
 it. The figures of cases 1 to 8 come from the review's hand calculation; those of case 9 from an
 operating point of one switch at ss_cold (schematic). Cases 10 to 19 were met in simulation after
 the first landing, and cases 20 to 26 came from a review of the landing that added the model,
-which read the netlists, testbenches and notes and ran cases of its own. Their figures are from
+which read the netlists, testbenches and notes and ran cases of its own. Cases 27 to 30 came
+from a review of the landing that added those repairs, and case 30 was met while mending case 29.
+Their figures are from
 the schematic blocks with the extracted unit array unless a row says otherwise. The rows named
 are those of the sign-off configuration and its locked limits, and their results are in the
 README, from the CI run that it names.
@@ -243,6 +245,53 @@ README, from the CI run that it names.
        transient staircase, so Newton converges without gmin stepping (27.8 to 5 CPU-min at
        ss_cold, margins equal within 0.001 degree). The linearity testbench runs on KLU.
      - README's CI times and cost table (note on operating points).
+   * - 27
+     - CI on two cores took 75.5 min on this machine and 93.8 min on another, against 45, which
+       left no room for the enable mode, the drawn gate drive and the macro. The staircase's
+       1 ns code edges set most of its cost, and the stability testbench loaded the whole
+       circuit anew for each of its 128 codes a corner.
+     - major (process)
+     - The staircase is one shared file with 50 ns code edges (linearity, the stability
+       testbench's seed run, the model testbench and the records). The stability testbench runs
+       every code of a range in one ngspice process and resets its nodesets for each code. Over
+       the 30 samples and the nominal run at each corner the worst |DNL| moved by at most
+       0.004 LSB and each sample's by at most 0.013 LSB; full scale and its spread moved by under
+       0.01 %. The drive testbenches found no lever: a looser tolerance, gear integration, device
+       bypass and dropping the code drivers each cost more or saved under 10 %. CI_TIMES
+     - README's CI times and cost table (note on the CI cost).
+   * - 28
+     - The crossings record dated from before the thick cascode, the ladder of twenty-four units
+       and the well junctions, paired slow with cold and fast with hot only, and left out the
+       power-up and stability testbenches. At ff, -40 C, VDDA 1.98 V and VPA 3.6 V the row
+       ``powerup_device_voltage`` read 1.98052 V.
+     - minor
+     - ``make crossings`` now adds fast devices at -40 C at both supply ends and slow devices
+       at 85 C at both supply ends, and runs the power-up and stability testbenches there too.
+       CROSSING_RESULT
+     - ``make crossings`` (doc/crossings.md, note on the crossings).
+   * - 29
+     - Under XMT, whose gate sat on filtered VPA, X stayed at G + 1.27 V at ff_hot, under FET2's
+       drain, so XMT ran in triode. MC took 0.70 to 0.79 V of VDS against FET2's 1.28 to 1.34 V,
+       D sat 32 to 36 mV under FET1's drain, and ``function`` read 5.94 % of full scale at ff_hot.
+     - minor (margin)
+     - XMT stands in for FET3. Its gate is on tap T3 through 50 kOhm and 4 pF, its body on its
+       source in a p-well of its own, w=160 in sixteen fingers, so MC's drain is T3 less one VGS,
+       where FET2's drain sits. The level-shift sink is drawn from VPA in two branches, so X stays
+       0.62 to 0.89 V under VPA. A first version with one branch left X 0.45 V under VPA at
+       ss_cold, where the drive swings VPA by about 0.5 V, and ``drive_bias_shift_high`` read
+       5.54 mV. ``function`` now reads 2.55 / 1.88 / 3.19 % at tt / ss_cold / ff_hot; bias current
+       rose from 0.463 to 0.563 mA at tt.
+     - ``function``, drive, ``powerup`` and ``startup`` rows at every corner (note on the
+       replica's drain).
+   * - 30
+     - With the replica of case 29, at ss_cold with VDDA first and VPA ramped over 1 ms, the
+       buffer's output swings by up to 0.8 V near 10 MHz while VPA passes 1.1 to 2.3 V, and
+       carries the swing through the ladder to T2 and D. No row misses, but the power-up
+       testbench's case takes 36,406 time points against 2,493.
+     - major
+     - Open. A larger follower bypass did not change it. The enable mode, which reworks what the
+       guard holds while a supply is low, takes it up.
+     - ``powerup`` testbench at ss_cold, its CPU time (note on the oscillation while VPA ramps).
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which

@@ -3,8 +3,8 @@
 A 6-bit bias DAC in SKY130 that sets the quiescent current of a three-FET stacked 2.4 GHz power
 amplifier, 0 to 4 mA or 0 to 16 mA, untrimmed, over corners and mismatch, while digital logic
 rattles its 1.8 V analog supply. A cascoded PMOS current-steering DAC makes a reference current,
-a range mirror scales it by 4 or 16 onto the PA supply, and a replica of the stack's input finger
-turns it into a gate voltage that a two-stage buffer copies through an RC low-pass onto the input
+a range mirror scales it by 4 or 16 onto the PA supply, and a replica of the stack's input finger,
+under cascodes that stand in for FET2 and FET3, turns it into a gate voltage that a two-stage buffer copies through an RC low-pass onto the input
 gate. A resistor ladder on the PA supply sets the two upper gates, and a guard holds the gates
 low until the reference current is alive. The unit current array is drawn in Magic and every
 whole-circuit testbench simulates its extracted layout. A real-number SystemVerilog model, with
@@ -14,7 +14,7 @@ chip simulations. The datasheet is `doc/datasheet.md`.
 ```
  IREF ─► unit_array ─► steer_switch x10 ─► range_mirror ─X─► replica ─G─► buffer ─VB─► gate_filter ─VF─► Riso ─► VG1
  CODE[5:3] ─► thermo_decoder ─┘   CODE[2:0] ─┘   RANGE ─┘       │  ▲ floor, level shift    │
-                                     bias_mirrors ─► every bias  └─ MC gate on T2 ◄─ gate_ladder (foot on VB) ─► VG2, VG3
+                                     bias_mirrors ─► every bias  └─ MC on T2, XMT on T3 ◄─ gate_ladder (foot on VB) ─► VG2, VG3
                                      gate_guard: holds VB, VF and G low until IREF is alive
  VDDA: unit_array, steer_switch, thermo_decoder, range_mirror input side, bias master, supply_decap
  VPA:  range_mirror output side, bias sinks, replica, buffer (through its own RC), gate_filter, gate_ladder, gate_guard
@@ -163,8 +163,9 @@ loss is not simulated.
 The circuits are hand-written SPICE in `design/`, one block a file, joined in
 `design/stack_bias.spice`. The unit array's layout is drawn by `layout/unit_array.tcl` in Magic.
 The testbenches are plain ngspice decks in `benches/`, with the three-FET stack in
-`benches/pa_stack.spice` (written by `scripts/write_pa_stack.py`) and the shared supplies,
-reference and code drivers in `benches/rig.spice`. The decoder is `rtl/thermo_decoder.sv`,
+`benches/pa_stack.spice` (written by `scripts/write_pa_stack.py`), the shared supplies,
+reference and code drivers in `benches/rig.spice`, and the code staircase of the linearity,
+stability and model testbenches in `benches/staircase.spice`. The decoder is `rtl/thermo_decoder.sv`,
 synthesised to sky130_fd_sc_hd cells by Yosys during the build. The real-number model is
 `model/stack_bias.sv`, with its typical parameters in `model/stack_bias_params.svh` (written by
 `make model`); the model testbench of CI writes its own at each corner.
@@ -176,7 +177,7 @@ synthesised to sky130_fd_sc_hd cells by Yosys during the build. The real-number 
 | `make layout` | draws the unit array into `build/layout/unit_array.gds` |
 | `make picture` | remakes `doc/unit_array.png` from the GDS |
 | `make blocks BENCH=name CORNER=tt` | runs one block testbench of `benches/blocks/` |
-| `make crossings` | runs each block's shortest testbench and the function, stack and settling testbenches at the crossings, and writes `doc/crossings.md` (outside CI) |
+| `make crossings` | runs each block's shortest testbench and the function, stack, settling, power-up and stability testbenches at the crossings, fast devices in the cold and slow devices in the heat among them, and writes `doc/crossings.md` (outside CI) |
 | `make stability-density` | runs both loops at every code and corner at 6 and 40 points a decade (outside CI) |
 | `make inl-cause CORNER=ss_cold SAMPLE=14` | prints one mismatch sample's stack current against 64 times the replica current, code by code (outside CI) |
 | `make logic` | runs the decoder's self-checking testbench and power-up test in Icarus around the model |
