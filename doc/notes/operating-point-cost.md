@@ -167,16 +167,20 @@ Newton converges directly only from very near the solution. From nodesets of eve
 at code 32 it converged at code 32 itself, but code 31, 33 and 36 each fell back to true gmin
 stepping. A transient staircase gets close enough: from the state 1.5 us after a step from code
 32 to 33, code 33 converged directly (ss_cold, high range, scratch copies of the testbench's
-deck). ngspice reads nodesets only when it parses a deck, and no control command changes them.
+deck). ngspice reads nodesets only when it loads a circuit, and no control command changes them,
+but a nodeset's value can be a parameter that `alterparam` changes before a `reset`.
 
-The stability testbench therefore runs in two steps for each range. One ngspice run goes through
-the linearity testbench's staircase in transient and writes the state at the end of each code,
-and `benches/nodeset.py` turns it into one nodeset file a code. Each code then runs its four AC
-analyses in its own ngspice process with its own nodesets, about 1.2 s of parsing and 0.2 s an
-analysis. The nodesets leave out the nodes that only ideal sources and inductors touch (vcode,
-vrange, vpa_stack), on which KLU cannot place them, and the internal nodes of the kit's devices,
-which a deck cannot name. A nodeset changes only where Newton starts, and a point that does not
-converge from it still goes through gmin stepping, which the logs show.
+The stability testbench therefore runs in two steps for each range. One ngspice run goes through the
+linearity testbench's staircase in transient and writes the state at the end of each code, and
+`benches/nodeset.py` turns it into each node's state at every code. A second ngspice run then takes
+the codes in turn: it sets each node's nodeset parameter to the code's state, resets the circuit
+(about 0.5 s) and runs the code's four AC analyses (about 0.13 s each). Until commit 8da8602 each
+code ran in an ngspice process of its own, which spent about 1.4 s loading the circuit, and the
+margins of both ways agree to 2e-7 degree (CI cost, Stability testbench). The nodesets leave out the
+nodes that only ideal sources and inductors touch (vcode, vrange, vpa_stack), on which KLU cannot
+place them, and the internal nodes of the kit's devices, which a deck cannot name. A nodeset changes
+only where Newton starts, and a point that does not converge from it still goes through gmin
+stepping, which the logs show.
 
 At ss_cold, every code's margins of both loops equal those of the previous testbench to within
 0.0006 degree, and no point needed gmin stepping or the transient fallback. Runs of
