@@ -91,9 +91,12 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,ff_hot_low_supply_rc_high,ff_cold,ff_cold_low_supply,ss_hot,ss_hot_high_supply
 CROSSING_BENCHES := dac_levels decoder_truth range_match bias_startup replica_loop buffer_loop function stack settling powerup stability
 
+# A missed row fails the target, but only after the table that lists it is written.
 crossings: build
-	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
-	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings/spec/values.csv $$(git rev-parse --short HEAD) doc/crossings.md
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings; \
+	status=$$?; \
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS) build/signoff/crossings/spec/values.csv $$(git rev-parse --short HEAD) doc/crossings.md || exit 1; \
+	exit $$status
 
 # ONE-OFF CHECKS
 # Not in CI: loop margins at 6 and 40 points a decade, every code, every corner.

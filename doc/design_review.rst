@@ -252,12 +252,15 @@ README, from the CI run that it names.
        circuit anew for each of its 128 codes a corner.
      - major (process)
      - The staircase is one shared file with 50 ns code edges (linearity, the stability
-       testbench's seed run, the model testbench and the records). The stability testbench runs
-       every code of a range in one ngspice process and resets its nodesets for each code. Over
-       the 30 samples and the nominal run at each corner the worst |DNL| moved by at most
-       0.004 LSB and each sample's by at most 0.013 LSB; full scale and its spread moved by under
-       0.01 %. The drive testbenches found no lever: a looser tolerance, gear integration, device
-       bypass and dropping the code drivers each cost more or saved under 10 %. CI_TIMES
+       testbench's seed run, the model testbench and the INL record). The stability testbench
+       runs every code of a range in one ngspice process and resets its nodesets for each code,
+       with every margin equal to 2e-7 degree. Over the 30 samples and the nominal run at each
+       corner the worst |DNL| moved by at most 0.004 LSB and each sample's by at most 0.013 LSB,
+       and full scale and its spread by under 0.01 %. Linearity fell from 52.9 to 36.5 and
+       stability from 13.6 to 8.2 CPU minutes. No lever was found in the drive testbenches, which
+       step 80,000 times at 10 ps with 3.2 Newton iterations a step: a looser tolerance, gear
+       integration, device bypass and dropping the code drivers each cost more or saved under
+       10 %. CI_TIMES
      - README's CI times and cost table (note on the CI cost).
    * - 28
      - The crossings record dated from before the thick cascode, the ladder of twenty-four units
