@@ -270,7 +270,9 @@ README, from the CI run that it names.
      - minor
      - ``make crossings`` now adds fast devices at -40 C at both supply ends and slow devices
        at 85 C at both supply ends, and runs the power-up and stability testbenches there too.
-       CROSSING_RESULT
+       Of 135 results at nine crossings two missed, both in that row: a floating node inside a
+       kit cell of the decoder stands 0.5 mV (ff, -40 C, 1.98 V) and 6.7 mV (ss, 85 C, 1.98 V)
+       above VDDA. Both are listed, not mended.
      - ``make crossings`` (doc/crossings.md, note on the crossings).
    * - 29
      - Under XMT, whose gate sat on filtered VPA, X stayed at G + 1.27 V at ff_hot, under FET2's

@@ -22,7 +22,7 @@ chip simulations. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from the CI run of commit 8638b66 on a clean clone (`bash .ci/run`, empty
+The figures below come from the CI run of commit 7bccfda on a clean clone (`bash .ci/run`, empty
 HOME, 8 cores). The unit array is its extracted layout in every transistor row, and every other
 block is its schematic with estimated wire loads and, for the replica, its deep n-well junctions.
 Mismatch rows give the worst of 30 fixed-seed samples at each corner; the other rows use nominal
@@ -32,35 +32,35 @@ resistance in every row but the stack's, which runs 0.2 and 8 Ohm.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Stack current error at the tested codes (% of FS) | at most 8 | 3.12 | 2.15 | 5.94 | met |
-| \|DNL\| low range, 30 samples (LSB) | at most 0.5 | 0.155 | 0.205 | 0.124 | met |
-| \|DNL\| high range, 30 samples (LSB) | at most 0.5 | 0.149 | 0.200 | 0.124 | met |
-| \|INL\| low range, 30 samples (LSB) | at most 0.5, stretch | 0.77 | 1.05 | 0.58 | missed, stretch |
-| \|INL\| high range, 30 samples (LSB) | at most 0.5, stretch | 1.06 | 1.28 | 0.84 | missed, stretch |
-| Full scale, low range (mA) | 3.68 to 4.32 | 4.121 | 4.080 | 4.236 | met |
-| Full scale, high range (mA) | 14.72 to 17.28 | 16.48 | 16.29 | 16.86 | met |
-| Full-scale sigma over mean, low range | at most 0.15 | 0.069 | 0.079 | 0.062 | met |
-| Full-scale sigma over mean, high range | at most 0.10 | 0.045 | 0.050 | 0.042 | met |
-| VDDA ripple rejection at VG1, 1 to 100 MHz, low range (dB) | at least 30 | 54.6 | 53.4 | 52.5 | met |
-| VDDA ripple rejection at VG1, 1 to 100 MHz, high range (dB) | at least 30 | 48.6 | 49.8 | 46.5 | met |
-| Worst stacked-FET VDS from VPA/3, 4 to 16 mA, choke 0.2 and 8 Ohm (%) | at most 20 | 7.1 | 16.2 | 16.9 | met |
-| Buffer phase margin, every code, both ranges (deg) | at least 55 | 78.6 | 84.4 | 72.5 | met |
-| Replica loop phase margin, every code, both ranges (deg) | at least 55 | 70.0 | 73.0 | 67.5 | met |
-| Start-up after the later supply, both orders (us) | at most 10 | 6.11 | 7.70 | 4.90 | met |
-| Settling after a full-scale code step, high range (us) | at most 5 | 2.44 | 2.88 | 2.02 | met |
-| Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.463 | | | met |
+| Stack current error at the tested codes (% of FS) | at most 8 | 2.55 | 1.88 | 3.19 | met |
+| \|DNL\| low range, 30 samples (LSB) | at most 0.5 | 0.157 | 0.207 | 0.126 | met |
+| \|DNL\| high range, 30 samples (LSB) | at most 0.5 | 0.148 | 0.199 | 0.125 | met |
+| \|INL\| low range, 30 samples (LSB) | at most 0.5, stretch | 0.83 | 1.13 | 0.61 | missed, stretch |
+| \|INL\| high range, 30 samples (LSB) | at most 0.5, stretch | 1.12 | 1.38 | 0.89 | missed, stretch |
+| Full scale, low range (mA) | 3.68 to 4.32 | 4.098 | 4.069 | 4.126 | met |
+| Full scale, high range (mA) | 14.72 to 17.28 | 16.37 | 16.24 | 16.47 | met |
+| Full-scale sigma over mean, low range | at most 0.15 | 0.068 | 0.078 | 0.061 | met |
+| Full-scale sigma over mean, high range | at most 0.10 | 0.045 | 0.049 | 0.042 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, low range (dB) | at least 30 | 53.6 | 54.6 | 50.9 | met |
+| VDDA ripple rejection at VG1, 1 to 100 MHz, high range (dB) | at least 30 | 48.1 | 49.5 | 46.0 | met |
+| Worst stacked-FET VDS from VPA/3, 4 to 16 mA, choke 0.2 and 8 Ohm (%) | at most 20 | 7.1 | 16.2 | 17.0 | met |
+| Buffer phase margin, every code, both ranges (deg) | at least 55 | 79.5 | 85.0 | 73.9 | met |
+| Replica loop phase margin, every code, both ranges (deg) | at least 55 | 68.8 | 68.4 | 69.2 | met |
+| Start-up after the later supply, both orders (us) | at most 10 | 6.09 | 7.69 | 4.89 | met |
+| Settling after a full-scale code step, high range (us) | at most 5 | 2.44 | 2.88 | 2.01 | met |
+| Bias current from both supplies, high range full scale (mA) | at most 0.7 | 0.563 | | | met |
 | \|DNL\| of the drawn array alone, 30 samples (LSB) | at most 0.5 | 0.134 | 0.171 | 0.114 | met |
 | RF drive lost to the bias network at 2.4 GHz (dB) | at most 0.5 | 0.431 | 0.423 | 0.438 | met |
-| Averaged gate bias shift under +3 dBm at 2.4 GHz, low range, read at VB (mV) | at most 5 | 1.08 | 0.26 | 1.18 | met |
-| Averaged gate bias shift under +3 dBm at 2.4 GHz, high range, read at VB (mV) | at most 5 | 1.07 | 2.06 | 1.34 | met |
-| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.621 | 1.98 | met |
-| Highest voltage across a 1.8 V device on the PA side at power-up (V) | at most 1.98 | 1.755 | 1.617 | 1.636 | met |
-| Highest voltage across a 1.8 V device on the PA side at start-up (V) | at most 1.98 | 1.755 | 1.617 | 1.636 | met |
-| Peak stack current at power-up (mA) | at most 20 | 16.53 | 16.37 | 16.87 | met |
-| Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 651 | 583 | 261 | met |
-| Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 744 | 296 | 1210 | met |
+| Averaged gate bias shift under +3 dBm at 2.4 GHz, low range, read at VB (mV) | at most 5 | 1.18 | 0.82 | 0.89 | met |
+| Averaged gate bias shift under +3 dBm at 2.4 GHz, high range, read at VB (mV) | at most 5 | 1.08 | 1.18 | 1.59 | met |
+| Highest voltage across a 1.8 V device at power-up (V) | at most 1.98 | 1.801 | 1.645 | 1.98 | met |
+| Highest voltage across a 1.8 V device on the PA side at power-up (V) | at most 1.98 | 1.755 | 1.645 | 1.780 | met |
+| Highest voltage across a 1.8 V device on the PA side at start-up (V) | at most 1.98 | 1.755 | 1.617 | 1.781 | met |
+| Peak stack current at power-up (mA) | at most 20 | 16.39 | 16.31 | 16.47 | met |
+| Least VDS - VDSAT of the replica cascode MC (mV) | at least 50 | 911 | 764 | 1053 | met |
+| Least VDS - VDSAT of the PMOS output cascode (mV) | at least 50 | 461 | 354 | 318 | met |
 | Least VDS - VDSAT of a unit and its cascode at full scale (mV) | at least 50 | 157 | 146 | 163 | met |
-| Model stack current against the transistors, worst code, both ranges (% of FS) | at most 2 | 0.125 | 0.190 | 0.117 | met |
+| Model stack current against the transistors, worst code, both ranges (% of FS) | at most 2 | 0.135 | 0.198 | 0.085 | met |
 | Decoder self-checking testbench, mismatched outputs | 0 | 0 | | | met |
 | Decoder outputs unknown after power-up in Icarus | 0 | 0 | | | met |
 | Decoder flow: routing, DRC and antenna violations | 0 | 0 | | | met |
@@ -70,7 +70,7 @@ The rows down to the bias current, and the model and decoder rows at the end, ar
 specification's. The array's DNL row is the drawn array's own, judged by `signoff/unit_array.toml`
 with zero DRC errors and an LVS match. The rows after it are the project's own, from its design
 review. The verdicts were `SIGNOFF PASS` for the unit array and `SIGNOFF PASS` for the whole DAC,
-and the pending list is empty. Said plainly:
+and the pending list holds only the CI time. Said plainly:
 
 - The INL rows are stretch rows and gate nothing: a random gate-voltage offset of about 6.5 mV
   sigma between the one-unit replica and the 64-unit input FET bends the transfer, and a larger
@@ -83,29 +83,41 @@ and the pending list is empty. Said plainly:
   because VG1's own average carries the integrator's charge error at any step that CI can afford.
   At 10 ps VB carries about 0.3 mV of step error against a 2.5 ps run (note on the drive step
   error).
-- `make drive-record` (commit 6582878, the design of 8638b66) ran both ranges at 0 and +3 dBm at
-  every corner and read each again 1 us later. The worst shift was 2.24 mV (ss_cold, high range,
-  +3 dBm, later window). In two cases at ss_cold the later read moved by 0.22 and 0.24 mV, just
-  over the 0.2 mV that counts as settled, so CI's window reads those cases up to 0.24 mV small
-  (`doc/drive_record.md`). 0 dBm was worse than +3 dBm only in the high range at tt, by 0.18 mV in
-  CI's window, so CI runs +3 dBm.
+- `make drive-record` (commit 6582878) ran both ranges at 0 and +3 dBm at every corner and read
+  each again 1 us later, on the design before the replica's drain moved to FET2's drain. The worst
+  shift was 2.24 mV (ss_cold, high range, +3 dBm, later window). In two cases at ss_cold the later
+  read moved by 0.22 and 0.24 mV, just over the 0.2 mV that counts as settled, so CI's window reads
+  those cases up to 0.24 mV small (`doc/drive_record.md`). 0 dBm was worse than +3 dBm only in the
+  high range at tt, by 0.18 mV in CI's window, so CI runs +3 dBm. The record was not rerun on
+  today's replica, and neither were `make dwell`, `make records`, `make stability-density` and the
+  datasheet's plots.
 - The power-up voltage at ff_hot is the 1.98 V analog supply itself.
-- One linearity run (ss_cold, sample 11) found its operating point only through ngspice's
-  transient fallback, which signoff notes. Its DNL figures lie inside the others' spread.
+- Eight of the 31 linearity runs at ss_cold (samples 2, 7, 8, 10, 20, 21, 22 and 25) found their
+  operating point only through ngspice's transient fallback, against one before the replica's
+  drain moved, and signoff notes it. Their |DNL| figures (0.078 to 0.180 LSB) lie inside the
+  others' spread (0.066 to 0.207 LSB), and each staircase holds code 0 for 8 us before its first
+  read.
+- At ss_cold, with VDDA first and VPA ramped over 1 ms, the buffer's output oscillates near 10 MHz
+  while VPA passes about 1.1 to 2.3 V (design review, case 30). No row misses, but the case costs
+  the power-up testbench about 5 CPU minutes at ss_cold. It is open.
+- The crossings (`make crossings`, `doc/crossings.md`, design of d6da382) met 133 of 135 results.
+  The two misses are the power-up device voltage at ff, -40 C, 1.98 V (1.98052 V) and at ss, 85 C,
+  1.98 V (1.98668 V), each a floating node inside a kit cell of the decoder that stands above VDDA
+  (note on the crossings).
 
-| CI run of 8638b66, clean clone, empty HOME | Wall time | CPU time |
+| CI run of 7bccfda, clean clone, empty HOME, nothing else running | Wall time | CPU time |
 |---|---|---|
-| 8 cores | 20.5 min | 143.9 min (sampled, see below) |
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | 75.5 min | 148.0 min |
+| 8 cores | 18.1 min | 127.3 min |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | TWO_WALL | TWO_CPU |
 
-Both aims are missed: 20 minutes on 8 cores and 45 minutes on 2, and signoff/pending says so. The
-two runs gave the same values to every digit. The 2-core CPU time is `/usr/bin/time` around
-`bash .ci/run`. During its first 40 minutes the other six cores ran `make drive-record` and
-`make model`, which may have slowed it. The stability testbench fell from 27.8 to about
-5 CPU-minutes at ss_cold (nodesets from a transient staircase, note on operating points), but the
-drive rows now run twice a corner at +3 dBm (36.9 CPU-minutes in the 2-core run), and the 93
-linearity staircases cost 67.6 CPU-minutes there, about 34 minutes on two cores. The longest
-single run was a drive run of 6.75 CPU-minutes in the 2-core run, under the 8-minute bound.
+The CPU times are `/usr/bin/time` around `bash .ci/run`. Both runs ended in `SIGNOFF PASS` for
+the unit array and for the whole DAC. The aims of 12 minutes on 8 cores and 35 on 2 are missed, and
+so is the bound of 45 minutes on 2 cores. signoff/pending says so. TWO_SENTENCE The staircase now has
+50 ns code edges and the stability testbench runs every code of a range in one ngspice process,
+which cut linearity from 52.9 to 36.5 and stability from 13.6 to 8.2 CPU minutes in runs of one
+testbench at a time (note on the CI cost). The drive testbenches step 80,000 times at 10 ps with
+about 3.2 Newton iterations a step, and no change that keeps their figure made them cheaper. In a
+full run each drive run took over 7 CPU minutes, over the 6 minutes allowed for one run.
 
 The CPU time of each testbench in the 8-core run, summed over corners, samples and the planted
 faults' reruns, was sampled from /proc by `scripts/bench_cost.py` (processes working under
@@ -113,21 +125,21 @@ faults' reruns, was sampled from /proc by `scripts/bench_cost.py` (processes wor
 
 | Testbench | Runs | CPU minutes | Longest run (CPU min) |
 |---|---|---|---|
-| linearity | 93 | 66.5 | 0.99 |
-| drive_high | 3 | 18.7 | 6.26 |
-| drive_low | 3 | 18.3 | 6.15 |
-| stability | 3 | 15.8 | 5.33 (0.45 a process) |
-| model | 3 | 6.7 | 2.53 |
-| powerup | 3 | 5.0 | 1.82 |
-| startup | 3 | 3.9 | 1.33 |
-| settling | 3 | 2.0 | 0.71 |
-| planted faults (function and logic reruns) | 3 | 1.8 | 1.77 |
-| array (unit array configuration) | 90 | 1.3 | 0.02 |
-| stack | 3 | 1.2 | 0.64 |
-| function | 3 | 0.9 | 0.33 |
-| flow | 1 | 0.7 | 0.66 |
-| ripple, rf_isolation, supply_current, DRC, extraction | | 1.1 | 0.30 |
-| all | 223 | 143.9 | |
+| linearity | 93 | 41.0 | 0.74 |
+| drive_low | 3 | 21.1 | 7.47 |
+| drive_high | 3 | 20.8 | 7.36 |
+| stability | 3 | 9.9 | 3.35 (1.41 a process) |
+| powerup | 3 | 9.8 | 6.35 |
+| model | 3 | 5.8 | 2.15 |
+| startup | 3 | 4.5 | 1.52 |
+| settling | 3 | 2.4 | 0.84 |
+| planted faults (function and logic reruns) | 3 | 2.2 | 2.24 |
+| array (unit array configuration) | 90 | 1.2 | 0.02 |
+| stack | 3 | 1.2 | 0.59 |
+| function | 3 | 0.9 | 0.35 |
+| flow | 1 | 0.6 | 0.58 |
+| ripple, rf_isolation, supply_current, DRC, extraction | | 1.3 | 0.28 |
+| all | 223 | 122.7 | |
 
 ## Ports
 

@@ -106,52 +106,52 @@ Written by `scripts/datasheet/datasheet_table.py` (`make datasheet`) from the ru
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Devices | View |
 |---|---|---|---|---|---|---|---|
-| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | 3.1168 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
-| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | 3.1168 (A) | 2.1488 (A) | 5.939 (A) | nominal devices | schematic, unit_array extracted |
-| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | 0.15499 (A) | 0.20522 (A) | 0.12427 (A) | worst of 30 samples | schematic, unit_array extracted |
-| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | 0.14938 (A) | 0.20027 (A) | 0.12407 (A) | worst of 30 samples | schematic, unit_array extracted |
-| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | 0.76555 (A) | 1.0495 (A) | 0.57616 (A) | worst of 30 samples | schematic, unit_array extracted |
-| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | 1.0613 (A) | 1.2796 (A) | 0.83816 (A) | worst of 30 samples | schematic, unit_array extracted |
-| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.1213 (A) | 4.0798 (A) | 4.2359 (A) | nominal devices | schematic, unit_array extracted |
-| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.478 (A) | 16.288 (A) | 16.86 (A) | nominal devices | schematic, unit_array extracted |
-| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | 0.069292 (A) | 0.079242 (A) | 0.061813 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
-| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | 0.045311 (A) | 0.049536 (A) | 0.042278 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 54.55 (A) | 53.419 (A) | 52.502 (A) | nominal devices | schematic, unit_array extracted |
-| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.563 (A) | 49.754 (A) | 46.478 (A) | nominal devices | schematic, unit_array extracted |
-| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.1345 (A) | 16.212 (A) | 16.913 (A) | nominal devices | schematic, unit_array extracted |
-| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 78.622 (A) | 84.359 (A) | 72.52 (A) | nominal devices | schematic, unit_array extracted |
-| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 69.953 (A) | 72.995 (A) | 67.503 (A) | nominal devices | schematic, unit_array extracted |
-| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.1065 (A) | 7.7047 (A) | 4.9021 (A) | nominal devices | schematic, unit_array extracted |
-| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4427 (A) | 2.8816 (A) | 2.0151 (A) | nominal devices | schematic, unit_array extracted |
-| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.46331 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
-| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | 0.12492 (A) | 0.19002 (A) | 0.11665 (A) | nominal devices | model |
+| Stack current error at the tested codes, both ranges, whole circuit at typical | % of FS | at most 8 | 2.5452 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Stack current error at the tested codes, both ranges, whole circuit at every corner | % of FS | at most 8 | 2.5452 (A) | 1.8842 (A) | 3.188 (A) | nominal devices | schematic, unit_array extracted |
+| \|DNL\|, low range, with mismatch and the extracted array | LSB | at most 0.5 | 0.15687 (A) | 0.2068 (A) | 0.12554 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|DNL\|, high range, with mismatch and the extracted array | LSB | at most 0.5 | 0.14757 (A) | 0.19941 (A) | 0.12488 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|INL\|, low range, with mismatch | LSB | at most 0.5, stretch | 0.82969 (A) | 1.1265 (A) | 0.60739 (A) | worst of 30 samples | schematic, unit_array extracted |
+| \|INL\|, high range, with mismatch | LSB | at most 0.5, stretch | 1.1166 (A) | 1.3776 (A) | 0.89184 (A) | worst of 30 samples | schematic, unit_array extracted |
+| Full-scale stack current, low range, nominal devices (4 mA within 8%) | mA | at least 3.68, at most 4.32 | 4.0982 (A) | 4.0692 (A) | 4.1259 (A) | nominal devices | schematic, unit_array extracted |
+| Full-scale stack current, high range, nominal devices (16 mA within 8%) | mA | at least 14.72, at most 17.28 | 16.367 (A) | 16.244 (A) | 16.466 (A) | nominal devices | schematic, unit_array extracted |
+| Sigma over mean of the low-range full-scale current under mismatch |  | at most 0.15 | 0.068103 (A) | 0.07788 (A) | 0.061065 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
+| Sigma over mean of the high-range full-scale current under mismatch |  | at most 0.1 | 0.044536 (A) | 0.048697 (A) | 0.041848 (A) | sigma/mean of 30 samples | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, low range full scale | dB | at least 30 | 53.592 (A) | 54.586 (A) | 50.865 (A) | nominal devices | schematic, unit_array extracted |
+| Analog-supply ripple at the input gate, below the ripple, 1 to 100 MHz, high range full scale | dB | at least 30 | 48.098 (A) | 49.454 (A) | 46.036 (A) | nominal devices | schematic, unit_array extracted |
+| Worst static VDS of a stacked FET from one third of the PA supply, stack currents 4 to 16 mA | % | at most 20 | 7.1073 (A) | 16.19 (A) | 16.98 (A) | nominal devices | schematic, unit_array extracted |
+| Buffer phase margin, least over every code in both ranges | deg | at least 55 | 79.537 (A) | 85.006 (A) | 73.868 (A) | nominal devices | schematic, unit_array extracted |
+| Phase margin of the loop that sets the replica gate, least over every code in both ranges | deg | at least 55 | 68.759 (A) | 68.398 (A) | 69.213 (A) | nominal devices | schematic, unit_array extracted |
+| Stack current within 1 LSB of its final value after the later supply is up, both supply orders | us | at most 10 | 6.0946 (A) | 7.691 (A) | 4.8887 (A) | nominal devices | schematic, unit_array extracted |
+| Stack current settled to 1 LSB after a full-scale code step, high range, up and down, extracted array | us | at most 5 | 2.4373 (A) | 2.878 (A) | 2.007 (A) | nominal devices | schematic, unit_array extracted |
+| Current from both supplies, stack excluded, high range full scale | mA | at most 0.7 | 0.56288 (A) | not a row corner | not a row corner | nominal devices | schematic, unit_array extracted |
+| Model stack current against the transistors, worst code, both ranges | % of FS | at most 2 | 0.13487 (A) | 0.19766 (A) | 0.085238 (A) | nominal devices | model |
 | Self-checking bench of the thermometer decoder, mismatched outputs |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | RTL |
 | Unknown outputs of the decoder from power-up in Icarus |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | RTL |
 | Routing, DRC and antenna violations after the kit's stock flow |  | at most 0 | 0 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
 | Worst slack at the slow corner with a 5% derate | ns | at least 0 | 0.985 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
 | Worst slack at the fast corner with a 5% derate | ns | at least 0 | 0.3639 (A) | not a row corner | not a row corner | nominal devices | routed decoder |
-| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43065 (A) | 0.42343 (A) | 0.43829 (A) | nominal devices | schematic, unit_array extracted |
-| Shift of the averaged input gate voltage, read at the buffer output, under a 2.4 GHz tone of +3 dBm available at the RF input, low range full scale | mV | at most 5 | 1.0776 (A) | 0.2624 (A) | 1.1771 (A) | nominal devices | schematic, unit_array extracted |
-| Shift of the averaged input gate voltage, read at the buffer output, under a 2.4 GHz tone of +3 dBm available at the RF input, high range full scale | mV | at most 5 | 1.067 (A) | 2.0571 (A) | 1.3392 (A) | nominal devices | schematic, unit_array extracted |
-| Highest voltage between two terminals of any 1.8 V device at power-up: both supply orders with IREF alive, 1 us and 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (A) | 1.6211 (A) | 1.98 (A) | nominal devices | schematic, unit_array extracted |
-| Highest voltage between two terminals of a 1.8 V device on the PA supply's side (replica, buffer, filter, ladder, guard, range mirror output units, bias sinks, stacked FETs) in the same power-up cases | V | at most 1.98 | 1.7546 (A) | 1.6171 (A) | 1.6357 (A) | nominal devices | schematic, unit_array extracted |
-| Highest voltage between two terminals of a 1.8 V device on the PA supply's side in the four start-up cases of the startup testbench | V | at most 1.98 | 1.7548 (A) | 1.6171 (A) | 1.6361 (A) | nominal devices | schematic, unit_array extracted |
-| Peak stack current in the same power-up cases | mA | at most 20 | 16.526 (A) | 16.369 (A) | 16.868 (A) | nominal devices | schematic, unit_array extracted |
-| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 651.13 (A) | 582.92 (A) | 261.07 (A) | nominal devices | schematic, unit_array extracted |
-| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 743.9 (A) | 296.34 (A) | 1210 (A) | nominal devices | schematic, unit_array extracted |
+| RF drive at the input gate lost to the bias network at 2.4 GHz | dB | at most 0.5 | 0.43068 (A) | 0.42344 (A) | 0.43848 (A) | nominal devices | schematic, unit_array extracted |
+| Shift of the averaged input gate voltage, read at the buffer output, under a 2.4 GHz tone of +3 dBm available at the RF input, low range full scale | mV | at most 5 | 1.1767 (A) | 0.8199 (A) | 0.8856 (A) | nominal devices | schematic, unit_array extracted |
+| Shift of the averaged input gate voltage, read at the buffer output, under a 2.4 GHz tone of +3 dBm available at the RF input, high range full scale | mV | at most 5 | 1.0817 (A) | 1.1805 (A) | 1.5891 (A) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of any 1.8 V device at power-up: both supply orders with IREF alive, 1 us and 1 ms ramps, VDDA absent, IREF open | V | at most 1.98 | 1.801 (A) | 1.6447 (A) | 1.98 (A) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of a 1.8 V device on the PA supply's side (replica, buffer, filter, ladder, guard, range mirror output units, bias sinks, stacked FETs) in the same power-up cases | V | at most 1.98 | 1.7546 (A) | 1.6447 (A) | 1.7804 (A) | nominal devices | schematic, unit_array extracted |
+| Highest voltage between two terminals of a 1.8 V device on the PA supply's side in the four start-up cases of the startup testbench | V | at most 1.98 | 1.7548 (A) | 1.6171 (A) | 1.7806 (A) | nominal devices | schematic, unit_array extracted |
+| Peak stack current in the same power-up cases | mA | at most 20 | 16.39 (A) | 16.308 (A) | 16.474 (A) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin (VDS - VDSAT) of the replica cascode MC over every code of both ranges | mV | at least 50 | 910.83 (A) | 763.7 (A) | 1053 (A) | nominal devices | schematic, unit_array extracted |
+| Least saturation margin of the range mirror's PMOS output cascode over every code of both ranges | mV | at least 50 | 460.77 (A) | 354.19 (A) | 317.77 (A) | nominal devices | schematic, unit_array extracted |
 | Least saturation margin of a unit source and cascode copied onto the array's gate lines and held at the MSB output, at full scale, steering switch in series | mV | at least 50 | 157.42 (A) | 146.35 (A) | 163.42 (A) | nominal devices | schematic, unit_array extracted |
 | \|DNL\| of the array's own code currents (thermometer groups and binary units summed by code), extracted layout with mismatch, outputs held at the range mirror's input voltage | LSB | at most 0.5 | 0.13414 (B) | 0.17058 (B) | 0.11384 (B) | worst of 30 samples | extracted layout |
 
 Runs:
 
-- (A) `bash .ci/run`, commit 8638b66: drive_high at tt nominal, ss_cold nominal, ff_hot nominal; drive_low at tt nominal, ss_cold nominal, ff_hot nominal; flow at tt nominal; function at tt nominal, ss_cold nominal, ff_hot nominal; linearity at tt nominal and 30 samples, ss_cold nominal and 30 samples, ff_hot nominal and 30 samples; logic at tt nominal; model at tt nominal, ss_cold nominal, ff_hot nominal; powerup at tt nominal, ss_cold nominal, ff_hot nominal; rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal; ripple at tt nominal, ss_cold nominal, ff_hot nominal; settling at tt nominal, ss_cold nominal, ff_hot nominal; stability at tt nominal, ss_cold nominal, ff_hot nominal; stack at tt nominal, ss_cold nominal, ff_hot nominal; startup at tt nominal, ss_cold nominal, ff_hot nominal; supply_current at tt nominal.
-- (B) `bash .ci/run`, commit 8638b66: array at tt 30 samples, ss_cold 30 samples, ff_hot 30 samples.
+- (A) `bash .ci/run`, commit 7bccfda: drive_high at tt nominal, ss_cold nominal, ff_hot nominal; drive_low at tt nominal, ss_cold nominal, ff_hot nominal; flow at tt nominal; function at tt nominal, ss_cold nominal, ff_hot nominal; linearity at tt nominal and 30 samples, ss_cold nominal and 30 samples, ff_hot nominal and 30 samples; logic at tt nominal; model at tt nominal, ss_cold nominal, ff_hot nominal; powerup at tt nominal, ss_cold nominal, ff_hot nominal; rf_isolation at tt nominal, ss_cold nominal, ff_hot nominal; ripple at tt nominal, ss_cold nominal, ff_hot nominal; settling at tt nominal, ss_cold nominal, ff_hot nominal; stability at tt nominal, ss_cold nominal, ff_hot nominal; stack at tt nominal, ss_cold nominal, ff_hot nominal; startup at tt nominal, ss_cold nominal, ff_hot nominal; supply_current at tt nominal.
+- (B) `bash .ci/run`, commit 7bccfda: array at tt 30 samples, ss_cold 30 samples, ff_hot 30 samples.
 
-Worst samples: dnl_low at tt: worst of 30 samples (sample 3); dnl_low at ss_cold: worst of 30 samples (sample 3); dnl_low at ff_hot: worst of 30 samples (sample 24); dnl_high at tt: worst of 30 samples (sample 3); dnl_high at ss_cold: worst of 30 samples (sample 3); dnl_high at ff_hot: worst of 30 samples (sample 24); inl_low at tt: worst of 30 samples (sample 1); inl_low at ss_cold: worst of 30 samples (sample 1); inl_low at ff_hot: worst of 30 samples (sample 9); inl_high at tt: worst of 30 samples (sample 1); inl_high at ss_cold: worst of 30 samples (sample 1); inl_high at ff_hot: worst of 30 samples (sample 9); array_dnl at tt: worst of 30 samples (sample 20); array_dnl at ss_cold: worst of 30 samples (sample 20); array_dnl at ff_hot: worst of 30 samples (sample 20).
+Worst samples: dnl_low at tt: worst of 30 samples (sample 3); dnl_low at ss_cold: worst of 30 samples (sample 3); dnl_low at ff_hot: worst of 30 samples (sample 24); dnl_high at tt: worst of 30 samples (sample 3); dnl_high at ss_cold: worst of 30 samples (sample 3); dnl_high at ff_hot: worst of 30 samples (sample 24); inl_low at tt: worst of 30 samples (sample 1); inl_low at ss_cold: worst of 30 samples (sample 1); inl_low at ff_hot: worst of 30 samples (sample 1); inl_high at tt: worst of 30 samples (sample 1); inl_high at ss_cold: worst of 30 samples (sample 1); inl_high at ff_hot: worst of 30 samples (sample 1); array_dnl at tt: worst of 30 samples (sample 20); array_dnl at ss_cold: worst of 30 samples (sample 20); array_dnl at ff_hot: worst of 30 samples (sample 20).
 <!-- END results -->
 
 Runs (A) and (B) are the two `signoff run` commands of `bash .ci/run` (`make test`) on a clean
-clone of commit 8638b66 with 8 cores and an empty HOME.
+clone of commit 7bccfda with 8 cores and an empty HOME.
 
 Notes on the results:
 
@@ -162,6 +162,9 @@ Notes on the results:
   the power-up testbench prints to six digits.
 - The drive rows read the averaged shift at VB, which sets VG1's average through the filter and
   Riso, with a 10 ps step that carries about 0.3 mV of step error.
+- At ss_cold the power-up testbench's case with VDDA first and a 1 ms VPA ramp shows the
+  buffer's output oscillating near 10 MHz while VPA passes 1.1 to 2.3 V. No row misses, and the
+  case is open in the design review (case 30).
 - The staircase's 1.5 us dwell reads the worst |DNL| up to 0.03 LSB high, the worst |INL| up to
   0.07 LSB low and full scale up to 0.16 % low, measured over the same samples at four times the
   dwell (`make dwell`).
@@ -204,8 +207,9 @@ Plotted by `scripts/datasheet/datasheet_plots.py` (`make datasheet`), each from 
 
 Every figure above comes from the folders of the CI run of commit 4ccb1ca, before the choke model,
 the ladder of twenty-four units, the replica's deep n-well and thick cascode, and the capacitor on
-the range mirror's cascode bias. They were not redrawn from the run of 8638b66, whose figures in
-the table differ from theirs by up to 1.5 % of full scale at ss_cold.
+the range mirror's cascode bias, and before the replica's drain moved to FET2's drain. They were
+not redrawn from the run of 7bccfda, whose full scale in the table differs from that run's by up to
+2.2 % (ff_hot, low range).
 
 ### Drawn unit array
 

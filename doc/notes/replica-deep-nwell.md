@@ -25,6 +25,12 @@ overlapping the deep n-well by 1.03 um inside and 0.4 um outside its edge, and t
 | Follower p-well (w=10, l=1, tap ring, gate contact) | 3.6 x 13 | 46.8 | 33.2 |
 | Deep n-well with its n-well ring, both p-wells side by side, 1.27 um of n-well between them | 10.8 x 15.9 | 172 | 53.4 |
 
+The table is the estimate of the first replica. Since the replica's drain moved to FET2's drain
+(note on the replica's drain), the cascode XMT sits in a third p-well of 19.6 x 13 um (255 um2,
+65.2 um of edge) on MCD, and the deep n-well's outline grew to 31.7 x 15.9 um (504 um2, 95.2 um).
+`replica_wells` carries those figures and a fourth junction on MCD, so the layout must bring MCD
+out as well.
+
 The layout must bring out D, SF and DNW as ports of the replica. Magic extracts no diode from a
 plain isolated p-well, so the three junctions sit in the subcircuit `replica_wells` beside the
 estimated wire loads in `design/stack_bias.spice`, and the drawn replica's LVS stays clean. Every
