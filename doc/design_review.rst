@@ -260,7 +260,8 @@ README, from the CI run that it names.
        stability from 13.6 to 8.2 CPU minutes. No lever was found in the drive testbenches, which
        step 80,000 times at 10 ps with 3.2 Newton iterations a step: a looser tolerance, gear
        integration, device bypass and dropping the code drivers each cost more or saved under
-       10 %. CI_TIMES
+       10 %. The clean-clone CI of 7bccfda took 18.1 min on 8 cores and 67.0 min on
+       two, against 12 and 35: missed, and listed in signoff/pending.
      - README's CI times and cost table (note on the CI cost).
    * - 28
      - The crossings record dated from before the thick cascode, the ladder of twenty-four units

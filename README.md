@@ -70,7 +70,8 @@ The rows down to the bias current, and the model and decoder rows at the end, ar
 specification's. The array's DNL row is the drawn array's own, judged by `signoff/unit_array.toml`
 with zero DRC errors and an LVS match. The rows after it are the project's own, from its design
 review. The verdicts were `SIGNOFF PASS` for the unit array and `SIGNOFF PASS` for the whole DAC,
-and the pending list holds only the CI time. Said plainly:
+and the pending list holds the project's own rows for the CI time and the two crossings that miss.
+Said plainly:
 
 - The INL rows are stretch rows and gate nothing: a random gate-voltage offset of about 6.5 mV
   sigma between the one-unit replica and the 64-unit input FET bends the transfer, and a larger
@@ -108,11 +109,11 @@ and the pending list holds only the CI time. Said plainly:
 | CI run of 7bccfda, clean clone, empty HOME, nothing else running | Wall time | CPU time |
 |---|---|---|
 | 8 cores | 18.1 min | 127.3 min |
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | TWO_WALL | TWO_CPU |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | 67.0 min | 129.1 min |
 
-The CPU times are `/usr/bin/time` around `bash .ci/run`. Both runs ended in `SIGNOFF PASS` for
+The CPU times are `/usr/bin/time` around `bash .ci/run`. The two runs gave the same values.csv, and both ended in `SIGNOFF PASS` for
 the unit array and for the whole DAC. The aims of 12 minutes on 8 cores and 35 on 2 are missed, and
-so is the bound of 45 minutes on 2 cores. signoff/pending says so. TWO_SENTENCE The staircase now has
+so is the bound of 45 minutes on 2 cores. signoff/pending says so. The longest single run of the 2-core run was a drive run of 7.82 CPU minutes. The staircase now has
 50 ns code edges and the stability testbench runs every code of a range in one ngspice process,
 which cut linearity from 52.9 to 36.5 and stability from 13.6 to 8.2 CPU minutes in runs of one
 testbench at a time (note on the CI cost). The drive testbenches step 80,000 times at 10 ps with
