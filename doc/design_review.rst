@@ -290,14 +290,14 @@ README, from the CI run that it names.
      - ``function``, drive, ``powerup`` and ``startup`` rows at every corner (note on the
        replica's drain).
    * - 30
-     - With the replica of case 29, at ss_cold with VDDA first and VPA ramped over 1 ms, the
-       buffer's output swings by up to 0.8 V near 10 MHz while VPA passes 1.1 to 2.3 V, and
-       carries the swing through the ladder to T2 and D. No row misses, but the power-up
-       testbench's case takes 36,406 time points against 2,493.
+     - With case 29's replica and 1 ms supply ramps, the buffer's output oscillates near 10 MHz
+       at every corner and in both supply orders, with VPA below about 2.3 V or VDDA ramping with
+       VPA up. No row misses.
      - major
      - Open. A larger follower bypass did not change it. The enable mode, which reworks what the
        guard holds while a supply is low, takes it up.
-     - ``powerup`` testbench at ss_cold, its CPU time (note on the oscillation while VPA ramps).
+     - ``powerup`` testbench at ss_cold, its CPU time (note on the oscillation while a supply
+       ramps).
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which

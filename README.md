@@ -98,9 +98,10 @@ Said plainly:
   drain moved, and signoff notes it. Their |DNL| figures (0.078 to 0.180 LSB) lie inside the
   others' spread (0.066 to 0.207 LSB), and each staircase holds code 0 for 8 us before its first
   read.
-- At ss_cold, with VDDA first and VPA ramped over 1 ms, the buffer's output oscillates near 10 MHz
-  while VPA passes about 1.1 to 2.3 V (design review, case 30). No row misses, but the case costs
-  the power-up testbench about 5 CPU minutes at ss_cold. It is open.
+- With 1 ms supply ramps the buffer's output oscillates near 10 MHz at every corner and in both
+  supply orders, while VPA is below about 2.3 V or while VDDA ramps with VPA already up (design
+  review, case 30). It stops before either supply reaches its range, and no row misses, but it
+  costs the power-up testbench about 5 CPU minutes at ss_cold. It is open.
 - The crossings (`make crossings`, `doc/crossings.md`, design of d6da382) met 133 of 135 results.
   The two misses are the power-up device voltage at ff, -40 C, 1.98 V (1.98052 V) and at ss, 85 C,
   1.98 V (1.98668 V), each a floating node inside a kit cell of the decoder that stands above VDDA

@@ -162,9 +162,10 @@ Notes on the results:
   the power-up testbench prints to six digits.
 - The drive rows read the averaged shift at VB, which sets VG1's average through the filter and
   Riso, with a 10 ps step that carries about 0.3 mV of step error.
-- At ss_cold the power-up testbench's case with VDDA first and a 1 ms VPA ramp shows the
-  buffer's output oscillating near 10 MHz while VPA passes 1.1 to 2.3 V. No row misses, and the
-  case is open in the design review (case 30).
+- With 1 ms supply ramps the buffer's output oscillates near 10 MHz at every corner and in both
+  supply orders, while VPA is below about 2.3 V or while VDDA ramps with VPA already up. It stops
+  before either supply reaches its range, and no row misses. The case is open in the design
+  review (case 30).
 - The staircase's 1.5 us dwell reads the worst |DNL| up to 0.03 LSB high, the worst |INL| up to
   0.07 LSB low and full scale up to 0.16 % low, measured over the same samples at four times the
   dwell (`make dwell`).

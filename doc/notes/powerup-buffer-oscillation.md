@@ -1,4 +1,4 @@
-# Oscillation while VPA ramps slowly at ss_cold
+# Oscillation while a supply ramps slowly
 
 With the replica's drain moved to FET2's drain (note on the replica's drain), the power-up
 testbench at ss_cold took 393 CPU seconds against about 100 s before. One case held almost all of
@@ -35,8 +35,11 @@ to 4 kOhm, changed nothing.
 
 ## Status
 
-Not mended. The oscillation stops once VPA passes about 2.3 V, below the PA supply's range of 3.0
-to 3.6 V, and appears only at ss_cold. We did not find the loop that the new replica opened at low
-VPA in the time we had. The case stands open in the design review, and the enable mode, which
-reworks what the guard holds while a supply is low, takes it up. Meanwhile it costs the power-up
-testbench about 4.8 CPU minutes at ss_cold in every CI run.
+Not mended. With 1 ms supply ramps the oscillation appears at every corner and in both supply
+orders: with VDDA first while VPA is below about 2.3 V, and with VPA first while VDDA ramps. It
+stops before either supply reaches its range (VPA 3.0 to 3.6 V), and no row misses. The power-up
+testbench's 1 us step does not resolve it at tt, so its cases there do not show it; at ss_cold it
+shows as the time points of the case above. The loop behind it is not found yet. The case stands
+open in the design review, and the enable mode, which reworks what the guard holds while a supply
+is low, takes it up. Meanwhile it costs the power-up testbench about 4.8 CPU minutes at ss_cold in
+every CI run.
