@@ -9,8 +9,11 @@ operating point of one switch at ss_cold (schematic). Cases 10 to 19 were met in
 the first landing, and cases 20 to 26 came from a review of the landing that added the model,
 which read the netlists, testbenches and notes and ran cases of its own. Cases 27 to 30 came
 from a review of the landing that added those repairs, and case 30 was met while mending case 29.
-Their figures are from
-the schematic blocks with the extracted unit array unless a row says otherwise. The rows named
+The figures of cases 27 to 30 are from the schematic blocks with the extracted unit array unless a
+row says otherwise. Rows 10 to 26 do not give the view or the run of their figures: several were
+met on the schematic alone, before commit 4394b45 put the extracted array into the whole-circuit
+testbenches, and the notes that the rows name give the view and, for most, the commit. Cases 12,
+13, 15, 16, 19, 21 and 23 name no note. The rows named
 are those of the sign-off configuration and its locked limits, and their results are in the
 README, from the CI run that it names.
 
@@ -296,8 +299,8 @@ README, from the CI run that it names.
      - major
      - Open. A larger follower bypass did not change it. The enable mode, which reworks what the
        guard holds while a supply is low, takes it up.
-     - ``powerup`` testbench at ss_cold, its CPU time (note on the oscillation while a supply
-       ramps).
+     - ``powerup`` testbench at ss_cold, its CPU time, design of 4bf3a36 (note on the
+       oscillation while a supply ramps).
 
 Near misses that the review left in the budgets: DNL at code 1 from the replica and buffer
 offsets, |INL| near 0.5 LSB (the INL rows are stretch rows), and the replica loop's margin, which

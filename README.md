@@ -99,9 +99,13 @@ Said plainly:
   others' spread (0.066 to 0.207 LSB), and each staircase holds code 0 for 8 us before its first
   read.
 - With 1 ms supply ramps the buffer's output oscillates near 10 MHz at every corner and in both
-  supply orders, while VPA is below about 2.3 V or while VDDA ramps with VPA already up (design
-  review, case 30). It stops before either supply reaches its range, and no row misses, but it
-  costs the power-up testbench about 5 CPU minutes at ss_cold. It is open.
+  supply orders, while VPA is below about 2.3 V or while VDDA ramps with VPA already up. It stops
+  before either supply reaches its range, and no row misses, but it costs the power-up testbench
+  about 5 CPU minutes at ss_cold. It is open (design review, case 30). The 10 MHz, the 2.3 V and
+  the cost come from copies of the power-up deck at ss_cold on the design of 4bf3a36, whose
+  circuit is that of 7bccfda, and the corners and orders from whole-circuit runs with a 10 ns
+  step on that circuit, all on schematic blocks with the extracted unit array (note on the
+  oscillation while a supply ramps).
 - The crossings (`make crossings`, `doc/crossings.md`, design of d6da382) met 133 of 135 results.
   The two misses are the power-up device voltage at ff, -40 C, 1.98 V (1.98052 V) and at ss, 85 C,
   1.98 V (1.98668 V), each a floating node inside a kit cell of the decoder that stands above VDDA

@@ -161,14 +161,20 @@ Notes on the results:
 - The highest device voltage at power-up at ff_hot is the 1.98 V analog supply itself, which
   the power-up testbench prints to six digits.
 - The drive rows read the averaged shift at VB, which sets VG1's average through the filter and
-  Riso, with a 10 ps step that carries about 0.3 mV of step error.
+  Riso, with a 10 ps step that carries about 0.3 mV of step error against a 2.5 ps run (scratch
+  copies of the drive deck at ss_cold, low range, schematic blocks with the extracted unit array,
+  commit af9eaa7; note on the drive step error).
 - With 1 ms supply ramps the buffer's output oscillates near 10 MHz at every corner and in both
   supply orders, while VPA is below about 2.3 V or while VDDA ramps with VPA already up. It stops
   before either supply reaches its range, and no row misses. The case is open in the design
-  review (case 30).
+  review (case 30). The 10 MHz and the 2.3 V come from copies of the power-up deck at ss_cold on
+  the design of 4bf3a36, whose circuit is that of 7bccfda, and the corners and orders from
+  whole-circuit runs with a 10 ns step on that circuit, all on schematic blocks with the
+  extracted unit array (note on the oscillation while a supply ramps).
 - The staircase's 1.5 us dwell reads the worst |DNL| up to 0.03 LSB high, the worst |INL| up to
   0.07 LSB low and full scale up to 0.16 % low, measured over the same samples at four times the
-  dwell (`make dwell`).
+  dwell (`make dwell` on the design of 0f59797, schematic blocks with the extracted unit array;
+  note on the staircase dwell).
 
 ## Figures
 

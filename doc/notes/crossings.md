@@ -18,7 +18,7 @@ no 1.8 V device saw more than 1.872 V at power-up (ss_hot_high_supply).
 
 Both are in the row that judges every 1.8 V device at power-up, and both are internal nodes of
 the decoder's kit cells on VDDA, which the row holds to VDDA's own maximum of 1.98 V. The row has
-no margin there by construction (design review, case 20), and we kept it as it is.
+no margin there by construction (design review, case 13), and it is kept as it is.
 
 | Crossing | Figure | Where | Cause |
 |---|---|---|---|

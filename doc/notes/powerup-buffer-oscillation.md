@@ -1,11 +1,13 @@
 # Oscillation while a supply ramps slowly
 
 With the replica's drain moved to FET2's drain (note on the replica's drain), the power-up
-testbench at ss_cold took 393 CPU seconds against about 100 s before. One case held almost all of
-it: VDDA first, then VPA ramped over 1 ms to 3.6 V. Its transient took 36,406 time points against
-2,493 on the design of cd1ba15, because the gate drive oscillates near 10 MHz while VPA passes
-about 1.1 to 2.3 V. No row misses in that case: the highest voltage across a 1.8 V device and the
-peak stack current stay where they were.
+testbench at ss_cold took 393 CPU seconds on the design of 4bf3a36 against about 100 s on that of
+cd1ba15 (schematic blocks with the extracted unit array; the circuit of 4bf3a36 is that of 7bccfda,
+whose replica differs only in a comment). One case held almost all of it: VDDA first, then VPA
+ramped over 1 ms to 3.6 V. Its transient took 36,406 time points against 2,493 on the design of
+cd1ba15, because the gate drive oscillates near 10 MHz while VPA passes about 1.1 to 2.3 V. No row
+misses in that case: the highest voltage across a 1.8 V device and the peak stack current stay
+where they were.
 
 ## What the runs showed
 
@@ -37,9 +39,13 @@ to 4 kOhm, changed nothing.
 
 Not mended. With 1 ms supply ramps the oscillation appears at every corner and in both supply
 orders: with VDDA first while VPA is below about 2.3 V, and with VPA first while VDDA ramps. It
-stops before either supply reaches its range (VPA 3.0 to 3.6 V), and no row misses. The power-up
-testbench's 1 us step does not resolve it at tt, so its cases there do not show it; at ss_cold it
-shows as the time points of the case above. The loop behind it is not found yet. The case stands
-open in the design review, and the enable mode, which reworks what the guard holds while a supply
-is low, takes it up. Meanwhile it costs the power-up testbench about 4.8 CPU minutes at ss_cold in
-every CI run.
+stops before either supply reaches its range (VPA 3.0 to 3.6 V), and no row misses. That scope
+comes from runs of the whole circuit after the CI run of 7bccfda, on its circuit (schematic blocks
+with the extracted unit array, high range, code 63, the three-FET stack as load, 1 ms linear ramps,
+a 10 ns maximum step) at tt, ss_cold and ff_hot, in both orders; the figures in this note are those
+of the runs above. The power-up testbench's 1 us step does not resolve the oscillation at tt, so
+its cases there do not show it; at ss_cold it shows as the time points of the case above. The loop
+behind it is not found yet. The case stands open in the design review, and the enable mode, which
+reworks what the guard holds while a supply is low, takes it up. Meanwhile it costs the power-up
+testbench about 4.8 CPU minutes at ss_cold in every CI run: the 289 s of the slow case's transient
+on the design of 4bf3a36 in the table above, against 10 s before.
